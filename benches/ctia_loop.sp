@@ -33,7 +33,9 @@ rsel0 high sel0 1k
 xbias vdd 0 ib_ctia ib_cds ib_sf place vref bias
 vpl place int 0
 
-xdut vdd 0 int ctia_out vref rst rst_b ib_ctia ctia
+vddc vdd vdd_ctia 0
+vibc ib_ctia ib_dut 0
+xdut vdd_ctia 0 int ctia_out vref rst rst_b ib_dut ctia
 
 * LOOP PROBE
 * Cint and the reset switch close the loop inside the cell, so no pin can be broken. After the
@@ -131,6 +133,48 @@ end
 echo "pm_reset_deg = $&pm"
 echo "ugf_reset_mhz = $&ugf_mhz"
 
+* HEADROOM
+* Vds - Vdsat of every OTA device in reset and with the integrating output at 0.4, 1.5 and 2.9 V.
+* The triode stack that biases the PMOS cascodes and the two switches are left out.
+set nmos = ( xm3 xm4 xm5 xm6 xmb1 xmb4 xmb6 xmrs xmrc xmal1 xmal2 )
+set pmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 xmb5 xmbc xmat xma1 xma2 )
+op
+let state_margin = 10
+foreach d $nmos
+  let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  if m < state_margin
+    let state_margin = m
+    set state_device = $d
+  end
+end
+foreach d $pmos
+  let m = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  if m < state_margin
+    let state_margin = m
+    set state_device = $d
+  end
+end
+echo "margin_reset_v = $&state_margin"
+echo "least margin in reset: $state_device"
+set margin_reset = "$&state_margin"
+
+* TAKING CURRENT IN RESET
+* Current pushed into int on top of the null, as the skim current is at a row change. The OTA takes it
+* with an input error of I/gm, and int runs away once the tail current is spent. The current at 0.5 V
+* of movement is the most it takes. A sweep that never gets there prints its end, 40 uA.
+let int0 = v(int)
+set int0 = "$&int0"
+let istop = $nullv + 40e-6
+dc inull $nullv $&istop 0.25e-6
+let move = v(int) - $int0
+let take = 40
+if vecmax(move) > 0.5
+  meas dc itake when move=0.5 rise=1
+  let take = (itake - $nullv)*1e6
+end
+echo "reset_take_ua = $&take"
+alter inull dc = $nullv
+
 * INTEGRATION
 alter vrst dc = 0
 alter vrstb dc = $vsup
@@ -188,5 +232,82 @@ let cfb = -imag(y12)/(2*pi*frequency)*1e12
 let cfb_pf = 0
 meas ac cfb_pf find cfb at=10k
 echo "cfb_integrate_pf = $&cfb_pf"
+
+* OPEN-LOOP GAIN
+* At 10 Hz the feedback admittance is far below the OTA's, so (y21 - y12) is its transconductance and
+* the real part of (y22 + y12) its output conductance with the CDS load's 1 GOhm anchor.
+let gmx = mag({$pint}.y21 - y12)
+let gox = real(y22 + y12)
+let a0 = 0
+if gox[0] > 0
+  let a0 = db(gmx[0]/gox[0])
+end
+echo "a0_db = $&a0"
+
+* HEADROOM WHILE INTEGRATING
+* inull moves the output through the 10 GOhm path, and int stays at the OTA's input.
+let vreach = $vsup - 0.6
+foreach target 1.5 0.4 2.9 $&vreach
+  repeat 3
+    op
+    let null = $nullv + (v(ctia_out) - $target)/10e9
+    set nullv = "$&null"
+    alter inull dc = $nullv
+  end
+  op
+  let state_margin = 10
+  foreach d $nmos
+    let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    if m < state_margin
+      let state_margin = m
+      set state_device = $d
+    end
+  end
+  foreach d $pmos
+    let m = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    if m < state_margin
+      let state_margin = m
+      set state_device = $d
+    end
+  end
+  let vo = v(ctia_out)
+  echo "least margin with the output at $&vo V: $state_device"
+  if $target = 1.5
+    set margin_mid = "$&state_margin"
+  end
+  if $target = 0.4
+    set margin_low = "$&state_margin"
+  end
+  if $target = 2.9
+    set margin_high = "$&state_margin"
+  end
+  set margin_reach = "$&state_margin"
+end
+let margin = $margin_reset
+foreach value $margin_mid $margin_low $margin_high
+  if $value < margin
+    let margin = $value
+  end
+end
+echo "margin_mid_v = $margin_mid"
+echo "margin_low_v = $margin_low"
+echo "margin_high_v = $margin_high"
+echo "margin_v = $&margin"
+echo "margin_reach_v = $margin_reach"
+
+* IDLE CURRENT
+* The CTIA's vdd pin and its reference current from the bias cell, averaged over a transient while
+* integrating with the output near vref.
+repeat 3
+  op
+  let null = $nullv + (v(ctia_out) - v(int))/10e9
+  set nullv = "$&null"
+  alter inull dc = $nullv
+end
+tran 20n 3u
+meas tran iddp avg i(vddc) from=1u to=3u
+meas tran ibp avg i(vibc) from=1u to=3u
+let idd = (iddp + ibp)*1e6
+echo "idd_ua = $&idd"
 .endc
 .end

@@ -1,28 +1,68 @@
 .subckt ctia vdd vss int ctia_out vref rst rst_b ib
 
-* BIAS
-XMB1 ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ 5 uA reference diode, 2 units
-XMB4 vbp ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA pull for the tail diode, large area for 1/f
-XMB5 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ PMOS unit, long for tail matching
-XMB6 vbpc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA pull for the PMOS cascode bias
-XMB7 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low density sets the top PMOS Vds
-XMB8 vbnc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 uA into the NMOS cascode bias
-XMB9 vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low density sets the sink Vds
+* REFERENCE AND TAIL BIAS
+* Every current is a multiple of one 1.25 uA unit: ib/4 in an NMOS unit (20/2) or a PMOS tail unit (5/8).
+XMB1 ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=83.48 ps=83.48 $ 5 uA diode, four NMOS units
+XMB4 vbp ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit into the tail diode
+XMB5 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail unit, long for tail matching
+
+* PMOS CASCODE BIAS
+* Replica of the mirror under its cascode at the mirror's density. Six mirror units in series with
+* their gates on vbpc run in triode and set the mirror's Vsd near 0.25 V at slow_cold and 0.45 V at
+* fast_hot, which tracks the mirror's Vdsat and still lets the output reach vdd - 0.6 V.
+XMB6 vbpc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit through the stack
+XMBC vbpc vbpc pr0 pr0 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XM9 at 1/10, own well as XM9
+XMBP0 pr0 vbpc pr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit, triode stack
+XMBP1 pr1 vbpc pr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMBP2 pr2 vbpc pr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMBP3 pr3 vbpc pr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMBP4 pr4 vbpc pr5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMBP5 pr5 vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+
+* NMOS CASCODE BIAS
+* The output floor of 0.4 V leaves 0.2 V for each of the sink and its cascode, and their Vdsat in weak
+* inversion follows the temperature but not the current. A passive stack follows both and spreads
+* too far, so a small amplifier holds the replica sink's drain at 2/15 of vref (0.2 V) and drives the
+* cascode gates. The replica is one sink unit under a copy of XM5 at the same density.
+XMRS xn ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink unit
+XMRC vdd vbnc xn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XM5 at 1/10
+XMAT ta vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail unit
+XMA1 vbnc xn ta vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ well on vdd: the body effect lifts ta to about 2.2 V, which leaves the pair and its load headroom over inputs at 0.2 V
+XMA2 am xr ta vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ matches XMA1, weak inversion and 128 um2 for 1 mV of offset
+XMAL1 am am vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, strong inversion so its offset counts a third
+XMAL2 vbnc am vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMAL1
+XCB1 vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF in two units, dominant pole of the replica loop below the mirror pole
+XCB2 vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XRD1 vref rd1 vss sky130_fd_pr__res_high_po w=0.5 l=150 $ 15 units of 100 kOhm, 1 uA from vref; w = 0.5 extracts as the plain device
+XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD12 rd11 rd12 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD13 rd12 xr vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD14 xr rd14 vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD15 rd14 vss vss sky130_fd_pr__res_high_po w=0.5 l=150
 
 * INPUT PAIR AND TAIL
-XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=75 l=8 nf=15 ad=21.75 as=21.75 pd=83.7 ps=83.7 $ 20 uA, 15 units at its lower Vds
-XM1 f1 int tail tail sky130_fd_pr__pfet_g5v0d10v5 w=240 l=5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ large area for 1/f, well tied to tail
-XM2 f2 vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=240 l=5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ matches XM1
+XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=16 ad=23.2 as=23.2 pd=90.6 ps=90.6 $ 20 uA, 16 tail units, sinks 20 uA in reset
+XM1 f1 int tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ wide and short for gm/Id near weak inversion, well tied to tail
+XM2 f2 vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ matches XM1
 
 * FOLDED CASCODE
-XM3 f1 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=8 nf=25 ad=29.0 as=29.0 pd=114.5 ps=114.5 $ 30 uA sink, 12.5 units at its low Vds, long for 1/f
-XM4 f2 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=8 nf=25 ad=29.0 as=29.0 pd=114.5 ps=114.5 $ matches XM3
-XM5 ctia_out vbnc f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ short for a high folding pole
-XM6 mir vbnc f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM5
-XM9 mir vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ own well on its source, so impact ionisation current stays in the branch
-XM10 ctia_out vbpc p1 p1 sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XM9
-XM7 p2 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA, gate area traded between 1/f and the mirror pole
-XM8 p1 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XM7
+XM3 f1 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=2 nf=18 ad=104.4 as=104.4 pd=382.4 ps=382.4 $ 22.5 uA, 18 units, Vdsat 0.08 V at fast_hot
+XM4 f2 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=2 nf=18 ad=104.4 as=104.4 pd=382.4 ps=382.4 $ matches XM3
+XM5 ctia_out vbnc f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=58 as=58 pd=211.6 ps=211.6 $ 12.5 uA, low density keeps Vdsat under 0.08 V
+XM6 mir vbnc f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=58 as=58 pd=211.6 ps=211.6 $ matches XM5
+XM9 mir vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=128.8 ps=128.8 $ own well on its source, so impact ionisation current stays in the branch
+XM10 ctia_out vbpc p1 p1 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=128.8 ps=128.8 $ matches XM9
+XM7 p2 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=91.6 ps=91.6 $ 12.5 uA, ten mirror units
+XM8 p1 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=91.6 ps=91.6 $ matches XM7
 
 * INTEGRATION CAPACITOR
 * Top plates (c0) go to int, bottom plates to the output, which is driven.
@@ -37,7 +77,11 @@ XMSD int rst_b int vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 
 * OUTPUT LOAD
 * The reset loop with only the open sample switch would cross too high for the folding poles.
-XCL ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF, also sets the noise bandwidth
+XCL1 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ five 1 pF units, also sets the noise bandwidth
+XCL2 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCL3 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCL4 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCL5 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ESTIMATED WIRE LOAD
 Cwint int vss 10f $ estimated wire load
