@@ -33,21 +33,21 @@ XMAL1 am am vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.5
 XMAL2 vbnc am vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMAL1
 XCB1 vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF in two units, dominant pole of the replica loop below the mirror pole
 XCB2 vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XRD1 vref rd1 vss sky130_fd_pr__res_high_po w=0.5 l=150 $ 15 units of 100 kOhm, 1 uA from vref; w = 0.5 extracts as the plain device
-XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD12 rd11 rd12 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD13 rd12 xr vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD14 xr rd14 vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRD15 rd14 vss vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRD1 vref rd1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 15 units of 93 kOhm, 1 uA from vref
+XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD12 rd11 rd12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD13 rd12 xr vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD14 xr rd14 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD15 rd14 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * INPUT PAIR AND TAIL
 XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=16 ad=23.2 as=23.2 pd=90.6 ps=90.6 $ 20 uA, 16 tail units, sinks 20 uA in reset

@@ -1,0 +1,107 @@
+ctia headroom, Vds - Vdsat of every OTA device in reset and with the output at 0.4, 1.5 and 2.9 V
+.include ../cells/injection.spice
+.include ../cells/skim.spice
+.include ../cells/bias.spice
+.include ../cells/ctia.spice
+.include ../cells/cds.spice
+.include ../cells/cds_cap.spice
+.include ../cells/sf_buffer.spice
+.include ../benches/bolometer.spice
+
+.include ../benches/ctia_rig.inc
+
+.options sparse
+.control
+save all
+
+* DEVICES
+* The triode stack that biases the PMOS cascodes and the two switches are left out. Device names are
+* the schematic's, so this deck runs on the schematic only.
+set nmos = ( xm3 xm4 xm5 xm6 xmb1 xmb4 xmb6 xmrs xmrc xmal1 xmal2 )
+set pmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 xmb5 xmbc xmat xma1 xma2 )
+
+* RESET
+op
+let vsup = v(vdd)
+set vsup = $&vsup
+let null = i(vmn) - i(vsk) - i(vpl)
+set nullv = "$&null"
+alter inull dc = $nullv
+op
+let state_margin = 10
+foreach d $nmos
+  let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  if m < state_margin
+    let state_margin = m
+    set state_device = $d
+  end
+end
+foreach d $pmos
+  let m = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  if m < state_margin
+    let state_margin = m
+    set state_device = $d
+  end
+end
+echo "margin_reset_v = $&state_margin"
+echo "least margin in reset: $state_device"
+set margin_reset = "$&state_margin"
+
+* INTEGRATION
+alter vrst dc = 0
+alter vrstb dc = $vsup
+alter vsamp dc = $vsup
+alter vsampb dc = 0
+
+* HEADROOM WHILE INTEGRATING
+* inull moves the output through the 10 GOhm path, and int stays at the OTA's input.
+let vreach = $vsup - 0.6
+foreach target 1.5 0.4 2.9 $&vreach
+  repeat 3
+    op
+    let null = $nullv + (v(ctia_out) - $target)/10e9
+    set nullv = "$&null"
+    alter inull dc = $nullv
+  end
+  op
+  let state_margin = 10
+  foreach d $nmos
+    let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    if m < state_margin
+      let state_margin = m
+      set state_device = $d
+    end
+  end
+  foreach d $pmos
+    let m = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    if m < state_margin
+      let state_margin = m
+      set state_device = $d
+    end
+  end
+  let vo = v(ctia_out)
+  echo "least margin with the output at $&vo V: $state_device"
+  if $target = 1.5
+    set margin_mid = "$&state_margin"
+  end
+  if $target = 0.4
+    set margin_low = "$&state_margin"
+  end
+  if $target = 2.9
+    set margin_high = "$&state_margin"
+  end
+  set margin_reach = "$&state_margin"
+end
+let margin = $margin_reset
+foreach value $margin_mid $margin_low $margin_high
+  if $value < margin
+    let margin = $value
+  end
+end
+echo "margin_mid_v = $margin_mid"
+echo "margin_low_v = $margin_low"
+echo "margin_high_v = $margin_high"
+echo "margin_v = $&margin"
+echo "margin_reach_v = $margin_reach"
+.endc
+.end
