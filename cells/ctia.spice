@@ -83,11 +83,4 @@ XCL3 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCL4 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCL5 ctia_out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* ESTIMATED WIRE LOAD
-Cwint int vss 10f $ estimated wire load
-Cwout ctia_out vss 30f $ estimated wire load, with the Cint bottom plate
-Cwfb int ctia_out 2f $ estimated wire load across Cint
-Cwf1 f1 vss 5f $ estimated wire load
-Cwf2 f2 vss 5f $ estimated wire load
-Cwmir mir vss 5f $ estimated wire load
 .ends
