@@ -1,5 +1,3 @@
-# Run from build/layout; writes ctia.gds with top cell ctia.
-
 # KIT DEVICES
 # Parameters as the device dialog builds them: the kit's defaults, our values, the kit's check.
 proc device {model args} {
@@ -40,8 +38,10 @@ proc via4 {x y} {rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [
 proc up {x y to} {
     # stack from met2 up to met3, met4 or met5
     via2 $x $y
-    if {$to >= 4} {rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
-    if {$to >= 4} {via3 $x $y}
+    if {$to >= 4} {
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via3 $x $y
+    }
     if {$to >= 5} {via4 $x $y}
 }
 
@@ -338,7 +338,6 @@ set x_swint [expr {$cx0 + 26 + 12.0}]
 bus int $int_c $sw_x $x_swint
 up $x_swint $int_c 5
 rect m5 [expr {$x_swint - 1.0}] [expr {$cy0 + 25.0}] [expr {$x_swint + 1.0}] [expr {$int_c + 1.0}]
-set cx_sw [expr {$sw_r - 0.3 - 0.395}]
 set out_c [expr {$yb - 1.2 - 3 * 0.8}]
 via2 [expr {$cx0 + 26 + 8.0}] $out_c
 rect m2 [expr {$sw_x}] [expr {$out_c - 0.2}] [expr {$cx0 + 26 + 8.2}] [expr {$out_c + 0.2}]

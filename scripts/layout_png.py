@@ -1,7 +1,3 @@
-"""Render a drawn cell to a small PNG with the kit's layer colours.
-
-Usage: $PYTHON_EXE scripts/layout_png.py LAYOUT.gds OUT.png [WIDTH]
-"""
 import os
 import sys
 
