@@ -7,6 +7,7 @@ skim operating point against the selected pixel at code 64
 * SUPPLIES
 vdd vdd 0 {vdd}
 vskim vskim 0 {vdd}
+vddsk vdd_skim 0 {vdd}
 vint int 0 1.5
 vvref vref 0 1.5
 
@@ -47,7 +48,7 @@ rtb2 trim_on trim2_b 1k
 rtb3 trim_on trim3_b 1k
 rtb4 trim_on trim4_b 1k
 rtb5 trim_on trim5_b 1k
-xskim vdd vskim 0 int_skim vb vref blind trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim0_b trim1_b trim2_b trim3_b
+xskim vdd_skim vskim 0 int_skim vb vref blind trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim0_b trim1_b trim2_b trim3_b
 + trim4_b trim5_b trim6_b skim
 vskimmeter int_skim int 0
 
@@ -58,6 +59,7 @@ xblind blindr 0 blind_bolometers
 .include ../benches/vb_search.inc
 
 .control
+* OPERATING POINT
 op
 let ipix = i(vpixel)
 let iskim = i(vskimmeter)
@@ -67,22 +69,80 @@ let iplace_na = iplace * 1e9
 let offset_na = net_na - iplace_na
 let ipix_ua = ipix * 1e6
 let skim_ua = iskim * 1e6
-let replica_drain_v = v(xskim.rdrain)
-let replica_col_v = v(xskim.rcol)
-let replica_vds_v = v(xskim.rdrain) - v(xskim.rcol)
 let col_v = v(col)
-let skim_drain_v = v(xskim.od)
-let skim_source_v = v(xskim.so)
+let replica_col_v = v(xskim.rcol)
 echo "net_na = $&net_na"
 echo "iplace_na = $&iplace_na"
 echo "offset_na = $&offset_na"
 echo "ipix_ua = $&ipix_ua"
 echo "skim_ua = $&skim_ua"
-echo "replica_drain_v = $&replica_drain_v"
-echo "replica_col_v = $&replica_col_v"
-echo "replica_vds_v = $&replica_vds_v"
 echo "col_v = $&col_v"
+echo "replica_col_v = $&replica_col_v"
+
+* DRAINS AND VSD
+* The replica PMOS drain is the copies' drain, the skim output's drain is int. Unit 0 stands for the
+* replica units, which share their gate and drain.
+let replica_drain_v = v(xskim.rinj)
+let skim_drain_v = v(int)
+let copies_drain_mv = (v(xskim.rinj) - v(vref)) * 1e3
+let vsd_replica_v = v(xskim.rs0) - v(xskim.rinj)
+let vsd_skim_v = v(xskim.so) - v(int)
+let vsd_match_mv = (vsd_skim_v - vsd_replica_v) * 1e3
+let diode_margin_v = vsd_replica_v - @m.xskim.xmpr0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let replica_gate_v = v(xskim.pg)
+echo "replica_drain_v = $&replica_drain_v"
 echo "skim_drain_v = $&skim_drain_v"
-echo "skim_source_v = $&skim_source_v"
+echo "copies_drain_mv = $&copies_drain_mv"
+echo "vsd_replica_v = $&vsd_replica_v"
+echo "vsd_skim_v = $&vsd_skim_v"
+echo "vsd_match_mv = $&vsd_match_mv"
+echo "diode_margin_v = $&diode_margin_v"
+echo "replica_gate_v = $&replica_gate_v"
+
+* SUPPLY CURRENTS
+* From a transient on the operating point, through the source resistors. vskim must carry the sixteen
+* replica units and the skim output and nothing else. The skim's vdd pin has its own source, for the amplifier, start-up and DAC.
+save i(vskim) i(vddsk) i(vskimmeter)
++ @r.xskim.xro.rbody[i]
++ @r.xskim.xrr0.rbody[i] @r.xskim.xrr1.rbody[i]
++ @r.xskim.xrr2.rbody[i] @r.xskim.xrr3.rbody[i]
++ @r.xskim.xrr4.rbody[i] @r.xskim.xrr5.rbody[i]
++ @r.xskim.xrr6.rbody[i] @r.xskim.xrr7.rbody[i]
++ @r.xskim.xrr8.rbody[i] @r.xskim.xrr9.rbody[i]
++ @r.xskim.xrr10.rbody[i] @r.xskim.xrr11.rbody[i]
++ @r.xskim.xrr12.rbody[i] @r.xskim.xrr13.rbody[i]
++ @r.xskim.xrr14.rbody[i] @r.xskim.xrr15.rbody[i]
+tran 1u 100u
+let ireplica = 0
+let ireplica = ireplica + @r.xskim.xrr0.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr1.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr2.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr3.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr4.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr5.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr6.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr7.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr8.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr9.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr10.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr11.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr12.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr13.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr14.rbody[i]
+let ireplica = ireplica + @r.xskim.xrr15.rbody[i]
+let ioutput = @r.xskim.xro.rbody[i]
+let iother = -i(vskim) - ireplica - ioutput
+meas tran ireplica_a avg ireplica from=50u to=100u
+meas tran ioutput_a avg ioutput from=50u to=100u
+meas tran iother_a avg iother from=50u to=100u
+meas tran iskim_vdd_a avg i(vddsk) from=50u to=100u
+let vskim_other_na = abs(iother_a) * 1e9
+let replica_ua = ireplica_a * 1e6
+let output_ratio = ioutput_a / (ireplica_a / 16)
+let skim_vdd_ua = -iskim_vdd_a * 1e6
+echo "replica_ua = $&replica_ua"
+echo "output_ratio = $&output_ratio"
+echo "vskim_other_na = $&vskim_other_na"
+echo "skim_vdd_ua = $&skim_vdd_ua"
 .endc
 .end

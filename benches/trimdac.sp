@@ -53,11 +53,15 @@ let range_up_na = (iskim[127] - iskim[64]) * 1e9
 let lsb_na = (iskim[127] - iskim[0]) / 127 * 1e9
 let step = (iskim[1,127] - iskim[0,126]) * 1e9
 let dnl_worst_lsb = vecmax(abs(step / lsb_na - 1))
+* Steps within 12 codes of mid code, where the trim search ends on a die of typical mismatch
+let mid_steps = step[52,75]
+let step_mid_worst_lsb = vecmax(abs(mid_steps / lsb_na - 1))
 let skim_mid_ua = iskim[64] * 1e6
 echo "range_down_na = $&range_down_na"
 echo "range_up_na = $&range_up_na"
 echo "lsb_na = $&lsb_na"
 echo "dnl_worst_lsb = $&dnl_worst_lsb"
+echo "step_mid_worst_lsb = $&step_mid_worst_lsb"
 echo "skim_mid_ua = $&skim_mid_ua"
 .endc
 .end

@@ -1,12 +1,17 @@
-"""Start-up settling of the bias outputs after a supply ramp, against the live DC state."""
+"""Start-up settling after a supply ramp, against the live DC state: the bias outputs, or the skim output."""
 import math
 import os
 import sys
 
 import numpy as np
 
-INDEX = "startup.txt"
 WINDOW = 0.01
+
+# Each record names its index file and the outputs that it must hold.
+RECORDS = {
+    "startup": ("startup.txt", ("ib_ctia",)),
+    "replica": ("replica_startup.txt", ("iskim",)),
+}
 
 # Band that marks the live state of each output, in A. A DC solution outside it is
 # the dead state or a failed operating point, and nothing may be measured against it.
@@ -16,6 +21,9 @@ LIVE_BAND = {
     "ib_cds": (1.0e-6, 4.0e-6),
     "ib_sf": (1.0e-6, 4.0e-6),
     "iplace": (14e-9, 56e-9),
+    # The skim returns the pixel current at code 64, 3.2 to 10 uA over the specified range. Dead it
+    # gives nothing, and with pg at ground it gives about twice the pixel current.
+    "iskim": (2.5e-6, 12e-6),
 }
 
 # The last quarter of the record after the ramp must lie inside the window, so that a
@@ -27,8 +35,8 @@ class SettleError(Exception):
     pass
 
 
-def read_index(folder):
-    path = os.path.join(folder, INDEX)
+def read_index(folder, index):
+    path = os.path.join(folder, index)
     if not os.path.isfile(path):
         raise SettleError(f"{path} is missing; the deck did not run to its DC reference")
     live = {}
@@ -54,7 +62,7 @@ def read_index(folder):
     return live, ramps
 
 
-def check_live(live):
+def check_live(live, required):
     for name, value in live.items():
         if not math.isfinite(value):
             raise SettleError(f"DC reference {name} is not a number")
@@ -63,8 +71,9 @@ def check_live(live):
             if not low <= value <= high:
                 raise SettleError(f"DC reference {name} = {value:.4g} A lies outside the live band "
                                   f"{low:.3g} to {high:.3g} A, so the operating point is not the live one")
-    if "ib_ctia" not in live:
-        raise SettleError("DC reference ib_ctia is missing")
+    for name in required:
+        if name not in live:
+            raise SettleError(f"DC reference {name} is missing")
 
 
 def read_waveform(path):
@@ -109,9 +118,10 @@ def settle_time(time, current, live, ramp_end):
     return max(crossing - ramp_end, 0.0)
 
 
-def measure(folder):
-    live, ramps = read_index(folder)
-    check_live(live)
+def measure(folder, record="startup"):
+    index, required = RECORDS[record]
+    live, ramps = read_index(folder, index)
+    check_live(live, required)
     results = {}
     for name, ramp_end, file_name in ramps:
         waveform = read_waveform(os.path.join(folder, file_name))
@@ -127,13 +137,17 @@ def measure(folder):
     return results
 
 
-def main():
+def main(argv):
+    record = argv[1] if len(argv) > 1 else "startup"
+    if len(argv) > 2 or record not in RECORDS:
+        print(f"usage: settle.py [{' | '.join(RECORDS)}]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("settle.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        results = measure(folder)
+        results = measure(folder, record)
     except SettleError as error:
         print(f"settle.py: {error}", file=sys.stderr)
         return 1
@@ -144,4 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

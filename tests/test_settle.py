@@ -234,3 +234,92 @@ def test_unset_folder_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# SKIM REPLICA RECORD
+
+REPLICA_LIVE = 10e-6
+
+
+def write_replica_case(folder, ramps, live=REPLICA_LIVE):
+    """ramps: list of (name, ramp_end, time, shape); the skim current follows shape times the live value."""
+    with open(os.path.join(folder, "replica_startup.txt"), "w") as index:
+        index.write(f"dc iskim {live:.6E}\n")
+        for name, ramp_end, time, shape in ramps:
+            file_name = f"replica_startup_{name}.txt"
+            index.write(f"ramp {name} {ramp_end:g} {file_name}\n")
+            with open(os.path.join(folder, file_name), "w") as waveform:
+                waveform.write(" time              iskim\n")
+                for row in zip(time, shape * REPLICA_LIVE):
+                    waveform.write(" ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def run_record(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def test_replica_overshoot_known_answer(tmp_path):
+    # From twice the live current the error exp(-t/tau) reaches 1% at tau ln 100.
+    time = grid(301e-6)
+    write_replica_case(tmp_path, [("fast", 1e-6, time, exponential(time, 1e-6, TAU, start=2.0))])
+    code, figures, _ = run_record(tmp_path, "replica")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(1e6 * TAU * math.log(100), abs=0.2)
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_replica_worst_of_two_ramps_in_either_order(tmp_path, order):
+    fast_time = grid(301e-6)
+    slow_time = grid(1.3e-3, 0.5e-6)
+    cases = {
+        "fast": ("fast", 1e-6, fast_time, exponential(fast_time, 1e-6, TAU / 4)),
+        "slow": ("slow", 1e-3, slow_time, exponential(slow_time, 1e-3, TAU)),
+    }
+    write_replica_case(tmp_path, [cases[name] for name in order])
+    code, figures, _ = run_record(tmp_path, "replica")
+    assert code == 0
+    assert figures["settle_fast_us"] == pytest.approx(0.25e6 * TAU * math.log(100), abs=0.2)
+    assert figures["settle_us"] == pytest.approx(1e6 * TAU * math.log(100), abs=0.2)
+
+
+@pytest.mark.parametrize("value", [0.0, 1e-9, 20e-6])
+def test_replica_dead_or_runaway_reference_fails(tmp_path, value):
+    # A dead replica returns nothing; pg at ground returns about twice the pixel current.
+    time = grid(301e-6)
+    shape = np.full_like(time, value / REPLICA_LIVE)
+    write_replica_case(tmp_path, [("fast", 1e-6, time, shape)], live=value)
+    code, figures, error = run_record(tmp_path, "replica")
+    assert code != 0
+    assert "settle_us" not in figures
+    assert "live band" in error
+
+
+def test_replica_record_does_not_read_the_bias_index(tmp_path):
+    time = grid(301e-6)
+    write_case(tmp_path, [("fast", 1e-6, time, exponential(time, 1e-6, TAU))])
+    code, figures, error = run_record(tmp_path, "replica")
+    assert code != 0
+    assert figures == {}
+    assert "replica_startup.txt is missing" in error
+
+
+def test_replica_index_without_its_output_fails(tmp_path):
+    with open(os.path.join(tmp_path, "replica_startup.txt"), "w") as index:
+        index.write("dc ib_ctia 5.0E-06\nramp fast 1e-06 replica_startup_fast.txt\n")
+    code, _, error = run_record(tmp_path, "replica")
+    assert code != 0
+    assert "iskim is missing" in error
+
+
+def test_unknown_record_fails(tmp_path):
+    code, figures, error = run_record(tmp_path, "skim")
+    assert code == 2
+    assert figures == {}
+    assert "usage" in error
