@@ -39,7 +39,7 @@ plot: rtl
 
 # TRIM CONSTANTS
 # Full search on integrated dark levels, nominal sample at tt; rewrites trim/constants.toml.
-trim-constants: rtl
+trim-constants: rtl layout
 	signoff sim trim/measure.toml trim_constants --corner tt
 
 # CROSSINGS

@@ -119,7 +119,16 @@ vhold_b hold_b 0 1.51
 * current across it. Switches of one group lie between the same two nodes.
 isw_pixel bolo0 col dc 0 ac 0
 isw_replica blind xskim.rcol dc 0 ac 0
-isw_dac xskim.bit6 xskim.dsum dc 0 ac 0
+* The trim DAC is idle at code 64; its fully-on switches each lie between their own two nodes.
+isw_dac_source xskim.srcsum xskim.dsum dc 0 ac 0
+isw_dac_hold xskim.nsd 0 dc 0 ac 0
+isw_dac_sink0 xskim.snksum xskim.bit0 dc 0 ac 0
+isw_dac_sink1 xskim.snksum xskim.bit1 dc 0 ac 0
+isw_dac_sink2 xskim.snksum xskim.bit2 dc 0 ac 0
+isw_dac_sink3 xskim.snksum xskim.bit3 dc 0 ac 0
+isw_dac_sink4 xskim.snksum xskim.bit4 dc 0 ac 0
+isw_dac_sink5 xskim.snksum xskim.bit5 dc 0 ac 0
+isw_dac_sinkx xskim.snksum xskim.bx dc 0 ac 0
 
 * POLY RESISTOR
 * 4kT/R check with 1 uA through it
@@ -205,7 +214,15 @@ echo "xskim.xmrs12.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmrs12.msky130_fd_pr
 echo "xskim.xmrs13.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmrs13.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
 echo "xskim.xmrs14.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmrs14.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
 echo "xskim.xmrs15.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmrs15.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
-echo "xskim.xms6.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xms6.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmsp.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmsp.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmcn.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmcn.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk0.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk0.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk1.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk1.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk2.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk2.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk3.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk3.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk4.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk4.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmk5.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmk5.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
+echo "xskim.xmkx.msky130_fd_pr__nfet_g5v0d10v5 $&@m.xskim.xmkx.msky130_fd_pr__nfet_g5v0d10v5[gds]" >> switch_gds.txt
 
 * TRANSFER AND CAPACITANCES
 ac dec 20 1 100meg
@@ -233,11 +250,51 @@ ac dec 20 1 100meg
 let z_switch = mag(v(int))
 wrdata switch_replica.txt z_switch
 alter @isw_replica[acmag] = 0
-alter @isw_dac[acmag] = 1
+alter @isw_dac_source[acmag] = 1
 ac dec 20 1 100meg
 let z_switch = mag(v(int))
-wrdata switch_dac.txt z_switch
-alter @isw_dac[acmag] = 0
+wrdata switch_dac_source.txt z_switch
+alter @isw_dac_source[acmag] = 0
+alter @isw_dac_hold[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_hold.txt z_switch
+alter @isw_dac_hold[acmag] = 0
+alter @isw_dac_sink0[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink0.txt z_switch
+alter @isw_dac_sink0[acmag] = 0
+alter @isw_dac_sink1[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink1.txt z_switch
+alter @isw_dac_sink1[acmag] = 0
+alter @isw_dac_sink2[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink2.txt z_switch
+alter @isw_dac_sink2[acmag] = 0
+alter @isw_dac_sink3[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink3.txt z_switch
+alter @isw_dac_sink3[acmag] = 0
+alter @isw_dac_sink4[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink4.txt z_switch
+alter @isw_dac_sink4[acmag] = 0
+alter @isw_dac_sink5[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sink5.txt z_switch
+alter @isw_dac_sink5[acmag] = 0
+alter @isw_dac_sinkx[acmag] = 1
+ac dec 20 1 100meg
+let z_switch = mag(v(int))
+wrdata switch_dac_sinkx.txt z_switch
+alter @isw_dac_sinkx[acmag] = 0
 alter @iac[acmag] = 1
 
 * NOISE

@@ -21,18 +21,24 @@ CROSSINGS = [
     ("ff, 5.5 V, 85 C, res and cap high", "fast_res_high", None),
 ]
 
-# block, shortest bench
+# block, shortest bench, run on the schematic of every cell
 BENCHES = [
-    ("skim and injection", "skim_dc"),
-    ("trim DAC", "trimdac"),
-    ("bias", "startup"),
-    ("bias", "placement_loop"),
-    ("CTIA", "ctia_loop"),
-    ("CDS amplifier", "cds_loop"),
-    ("CDS sample and hold", "cds_hold"),
-    ("whole column", "step"),
-    ("whole column", "swing"),
+    ("skim and injection", "skim_dc", False),
+    ("skim replica loop", "replica_loop", False),
+    ("skim replica start-up", "replica_startup", False),
+    ("trim DAC", "trimdac", False),
+    ("bias", "startup", False),
+    ("bias", "placement_loop", False),
+    ("CTIA", "ctia_loop", False),
+    # reads each device's Vds and Vdsat by its schematic name, which extraction renumbers
+    ("CTIA headroom", "ctia_headroom", True),
+    ("CDS amplifier", "cds_loop", False),
+    ("CDS sample and hold", "cds_hold", False),
+    ("CDS reset rejection", "cds_reject", False),
+    ("whole column", "step", False),
+    ("whole column", "swing", False),
 ]
+SCHEMATIC = {bench for _, bench, schematic in BENCHES if schematic}
 
 
 class CrossingError(Exception):
@@ -56,6 +62,8 @@ def parse(bench, output):
 
 def run_one(bench, corner, at):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -79,9 +87,10 @@ def report(results, crossings):
         "# Crossings",
         "",
         "This file is written by scripts/crossings.py (`make crossings`), which runs each block's shortest "
-        "bench with `signoff sim` on the schematic at the crossings below, outside CI. Every figure is from "
-        "the schematic, with each cell's estimated wire loads or, for a cell with a layout key in "
-        "signoff/column.toml, its extracted capacitance. The crossings with res and cap against the "
+        "bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are "
+        "simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, "
+        "and every other cell from its schematic with its estimated wire loads; ctia_headroom runs with "
+        "--schematic throughout, because it reads devices by their schematic names. The crossings with res and cap against the "
         "process come from the extra corners of crossings/crossings.toml.",
         "",
         "| crossing | corner and --at |",
@@ -89,7 +98,7 @@ def report(results, crossings):
     ]
     for label, corner, at in crossings:
         lines.append(f"| {label} | {corner}{' ' + at if at else ''} |")
-    for block, bench in BENCHES:
+    for block, bench, _ in BENCHES:
         if bench not in results:
             continue
         lines += ["", f"## {bench} ({block})", "", "| crossing | rows | figures |", "|---|---|---|"]
@@ -107,8 +116,8 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args(argv)
-    benches = [bench for _, bench in BENCHES if not arguments.bench or bench in arguments.bench]
-    unknown = set(arguments.bench or []) - {bench for _, bench in BENCHES}
+    benches = [bench for _, bench, _ in BENCHES if not arguments.bench or bench in arguments.bench]
+    unknown = set(arguments.bench or []) - {bench for _, bench, _ in BENCHES}
     if unknown:
         print(f"crossings.py: unknown bench {sorted(unknown)}", file=sys.stderr)
         return 2

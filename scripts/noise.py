@@ -15,19 +15,24 @@ AVERAGE_ABOVE = 200.0  # in cycles of 1/Tint; above it sin^2 is replaced by its 
 # Front-end device groups, by top instance and then by the path inside the skim cell
 TOP_GROUPS = {"xinj": "mn1", "xblind": "replica", "rblind_noise": "replica", "xbias": "place"}
 SKIM_GROUPS = [
-    ("replica", r"^(xmrs\d+|xmri\d+|xmpr\d+|xrr\d+|xmf|xmfs[a-z]|xrd\d+)\."),
-    ("skim_out", r"^(xro|xmo|xmc)\."),
-    ("dac", r"^(xrt|xmt|xmnr[a-z]|xmb\d+[a-z]|xmk\d+|xms\d+|xmmd[a-z]|xmmo[a-z])\."),
+    ("replica", r"^(xmrs\d+|xmri\d+|xmpr\d+|xrr\d+|xma\d[ab]?|xcc\d+)\."),
+    ("skim_out", r"^(xro|xmo)\."),
+    ("dac", r"^(xrt|xmt[ab]|xmnr\d+[a-e]|xmb\d+u\d+[a-e]|xmbx[a-e]|xms\d+|xmk\d+|xmkx|xmsp|xmcp|xmsn|xmcn"
+            r"|xmmd\d+[a-h]|xmmo[a-h]|xmsd[a-h]|xmsc[a-h]|xmnd\d+[a-h]|xmno[a-h])\."),
 ]
 CURRENT_GROUPS = ["mn1", "replica", "skim_out", "dac", "place", "skim_other", "switches", "other"]
 
 # Fully-on switches by group. The deck drives a test current across each group, whose switches
-# lie between the same two nodes, and lists each switch's gds in SWITCH_GDS.
+# lie between the same two nodes, and lists each switch's gds in SWITCH_GDS. At the deck's code 64
+# the trim DAC is idle: its source-side enable (xmsp), the sink mirror's hold-off (xmcn) and the
+# sink-side steering switches (xmk0 to xmk5 and the extra unit's xmkx) are on and carry no current,
+# each between its own two nodes.
 SWITCH_GROUPS = [
     ("pixel", r"^xinj\.xms\d+\."),
     ("replica", r"^xskim\.xmrs\d+\."),
-    ("dac", r"^xskim\.xms\d+\."),
-]
+    ("dac_source", r"^xskim\.xmsp\."),
+    ("dac_hold", r"^xskim\.xmcn\."),
+] + [(f"dac_sink{bit}", rf"^xskim\.xmk{bit}\.") for bit in ("0", "1", "2", "3", "4", "5", "x")]
 SWITCH_GDS = "switch_gds.txt"
 CHANNEL = "#channel"  # key suffix of a switch's channel noise counted as 4kT gds
 TOTAL_TOLERANCE = 1e-3  # the devices must account for the total within this share
