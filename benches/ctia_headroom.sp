@@ -15,8 +15,9 @@ ctia headroom, Vds - Vdsat of every OTA device in reset and with the output at 0
 save all
 
 * DEVICES
-* The triode stack that biases the PMOS cascodes and the two switches are left out. Device names are
-* the schematic's, so this deck runs on the schematic only.
+* The triode stack that biases the PMOS cascodes and the two switches are left out. These lists are the
+* schematic's; scripts/ctia_headroom.py rebuilds them from the netlist it runs on. An extracted
+* transistor may have drain and source swapped, so both margins take magnitudes.
 set nmos = ( xm3 xm4 xm5 xm6 xmb1 xmb4 xmb6 xmrs xmrc xmal1 xmal2 )
 set pmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 xmb5 xmbc xmat xma1 xma2 )
 
@@ -30,7 +31,7 @@ alter inull dc = $nullv
 op
 let state_margin = 10
 foreach d $nmos
-  let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let m = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   if m < state_margin
     let state_margin = m
     set state_device = $d
@@ -66,7 +67,7 @@ foreach target 1.5 0.4 2.9 $&vreach
   op
   let state_margin = 10
   foreach d $nmos
-    let m = @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let m = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     if m < state_margin
       let state_margin = m
       set state_device = $d

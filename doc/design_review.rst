@@ -125,21 +125,32 @@ bench and flow.
      - The trim DAC, its reference, its bit currents and the replica follower's sink draw about 27 uA
        from vskim, outside the power row; counted, the column is near 0.70 mW.
      - breaks column_power
-     - Open. The follower's current source went from ten units to six, so the counted column draws
-       less; the DAC's move to vdd at a few uA is not done.
-     - signoff/pending, row skim_power. column_power_corners prints the power at every corner.
+     - The DAC is sign and magnitude on vdd, idle at code 64, with its reference a 1/62.5 copy of a
+       replica unit; only the replica units and the skim output stay on vskim. The follower's current
+       source went from ten units to six.
+     - Project row vskim_other (skim_dc.vskim_other_na, at most 1 nA; 7e-8 nA at tt) and the locked
+       column_power, 0.449 mW at tt counting the DAC (signoff sim signoff/column.toml power --corner
+       tt, CTIA and CDS capacitor extracted). column_power_corners prints it at every corner.
    * - R3-2
      - At ff, 5.5 V, -20 C with low resistors the replica's injection copies have 3.84 V across them
        against MN1's 0.5 V, and the 15 nA step reads -99%.
      - column dead inside the range
-     - Open: a cascode that holds the copies' drain at vref.
-     - Project row step_fast_cold (ff, 5.5 V, -20 C), pending until the fix lands.
+     - A small amplifier drives the replica PMOS gates so that the copies' common drain is held at
+       vref, as the CTIA holds MN1's drain.
+     - Project rows step_fast_cold (ff, 5.5 V, -20 C: -0.87% with signoff sim ... step --corner
+       fast_hot, schematic) and skim_offset_fast_cold, skim_offset_fast_low, skim_offset_slow_hot,
+       skim_offset_slow_warm; the crossings in doc/crossings.md.
    * - R3-3
      - At fast_hot the CTIA's PMOS cascode has 0.17 V against a Vdsat of 0.27 V and the output floor
        rises to 0.69 V.
      - gain and swing at fast_hot
-     - Open: cascode gates from replica stacks.
-     - signoff/pending, row ctia_cascode_bias. Project row linear_swing_hot (4.5 V, 85 C, every corner).
+     - The NMOS cascode gates come from a small amplifier that holds a replica sink's drain at 2/15 of
+       vref, the PMOS cascode gate from a triode stack of mirror units at the mirror's density.
+     - Project rows ctia_open_loop_gain (ctia_loop.a0_db, at least 80 dB), ctia_supply_current,
+       ctia_reset_take and linear_swing_hot. The four ctia_headroom rows (Vds - Vdsat at least 0.1 V
+       over every OTA device, in reset and at three output levels, at the corners and at 4.5 V, -20 C
+       and 85 C) run on the extracted CTIA: scripts/ctia_headroom.py rebuilds the deck's device lists
+       from each run's netlist (tests/test_ctia_headroom.py).
    * - R3-4
      - The bias reference is 3.17, 5.00 and 8.59 uA at slow_cold, tt and fast_hot, and cds_hold,
        cds_loop and startup biased from ideal sources or small diodes.
@@ -153,9 +164,12 @@ bench and flow.
        start-up bench.
      - stability not shown
      - benches/placement_loop.sp takes the 2-port Y between the amplifier output and the pass
-       device's source, T = -y12 y21/(y11 y22). The replica loop's benches are open.
-     - Project row placement_phase_margin (at least 60 degrees). bias_startup_mismatch runs the bias
-       start-up over 30 samples. The replica loop stands in signoff/pending (skim_replica_loop).
+       device's source, T = -y12 y21/(y11 y22). benches/replica_loop.sp takes the return ratio from the replica
+       loop's closed-loop follower transfer, T = H/(1 - H), benches/replica_startup.sp ramps the supplies in 1 us and 1 ms against the
+       loop's live DC state.
+     - Project rows placement_phase_margin and replica_loop_margin (at least 60 degrees; the replica
+       loop 85.5 to 86.4 degrees at the three corners, schematic), replica_startup (at most 100 us;
+       20 to 54 us), and bias_startup_mismatch and replica_startup_mismatch over 30 samples at tt.
    * - R3-6
      - A clamp that opens before the CTIA reset, or a B that does not float, would pass every row.
      - the technique not shown
@@ -181,11 +195,13 @@ bench and flow.
    * - R3-9
      - XCL is one 38.6 um MIM, beyond the generator's 30 um.
      - layout
-     - Open, with the drawn CTIA.
-     - signoff/pending, row drawn_ctia.
+     - XCL is five 1 pF units of 22.2 um, drawn in layout/ctia.tcl.
+     - core.toml's DRC and LVS of the drawn CTIA.
    * - R3-10
      - At slow_cold the replica diode has 61 mV of margin and the output and replica drains differ by
        0.15 to 0.24 V.
      - dark level over corners
-     - Open, with R3-2.
-     - signoff/pending, row skim_replica_drain.
+     - With R3-2: the output PMOS is an exact replica unit whose drain, int, sits at vref like the
+       replica's.
+     - Project rows skim_vsd_match (within 50 mV; -9 to -3 mV at the three corners) and
+       replica_diode_margin (at least 0.15 V; 1.30 V or more), schematic.

@@ -1,6 +1,7 @@
 """Runs each block's shortest bench at the crossings of process, supply, temperature and passives
 that the specification's ranges allow, and writes doc/crossings.md from what signoff sim printed."""
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "crossings/crossings.toml"
 REPORT = "doc/crossings.md"
+RESULTS = "build/crossings/results.json"  # every bench's last outcomes, so that --bench updates one
 
 # label, corner, --at
 CROSSINGS = [
@@ -21,24 +23,22 @@ CROSSINGS = [
     ("ff, 5.5 V, 85 C, res and cap high", "fast_res_high", None),
 ]
 
-# block, shortest bench, run on the schematic of every cell
+# block, shortest bench
 BENCHES = [
-    ("skim and injection", "skim_dc", False),
-    ("skim replica loop", "replica_loop", False),
-    ("skim replica start-up", "replica_startup", False),
-    ("trim DAC", "trimdac", False),
-    ("bias", "startup", False),
-    ("bias", "placement_loop", False),
-    ("CTIA", "ctia_loop", False),
-    # reads each device's Vds and Vdsat by its schematic name, which extraction renumbers
-    ("CTIA headroom", "ctia_headroom", True),
-    ("CDS amplifier", "cds_loop", False),
-    ("CDS sample and hold", "cds_hold", False),
-    ("CDS reset rejection", "cds_reject", False),
-    ("whole column", "step", False),
-    ("whole column", "swing", False),
+    ("skim and injection", "skim_dc"),
+    ("skim replica loop", "replica_loop"),
+    ("skim replica start-up", "replica_startup"),
+    ("trim DAC", "trimdac"),
+    ("bias", "startup"),
+    ("bias", "placement_loop"),
+    ("CTIA", "ctia_loop"),
+    ("CTIA headroom", "ctia_headroom"),
+    ("CDS amplifier", "cds_loop"),
+    ("CDS sample and hold", "cds_hold"),
+    ("CDS reset rejection", "cds_reject"),
+    ("whole column", "step"),
+    ("whole column", "swing"),
 ]
-SCHEMATIC = {bench for _, bench, schematic in BENCHES if schematic}
 
 
 class CrossingError(Exception):
@@ -61,9 +61,8 @@ def parse(bench, output):
 
 
 def run_one(bench, corner, at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
-    if bench in SCHEMATIC:
-        command.append("--schematic")
+    # one run a crossing: mismatch rows run at their own corners in CI, not here
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -89,8 +88,7 @@ def report(results, crossings):
         "This file is written by scripts/crossings.py (`make crossings`), which runs each block's shortest "
         "bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are "
         "simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, "
-        "and every other cell from its schematic with its estimated wire loads; ctia_headroom runs with "
-        "--schematic throughout, because it reads devices by their schematic names. The crossings with res and cap against the "
+        "and every other cell from its schematic with its estimated wire loads. The crossings with res and cap against the "
         "process come from the extra corners of crossings/crossings.toml.",
         "",
         "| crossing | corner and --at |",
@@ -98,7 +96,7 @@ def report(results, crossings):
     ]
     for label, corner, at in crossings:
         lines.append(f"| {label} | {corner}{' ' + at if at else ''} |")
-    for block, bench, _ in BENCHES:
+    for block, bench in BENCHES:
         if bench not in results:
             continue
         lines += ["", f"## {bench} ({block})", "", "| crossing | rows | figures |", "|---|---|---|"]
@@ -116,17 +114,25 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args(argv)
-    benches = [bench for _, bench, _ in BENCHES if not arguments.bench or bench in arguments.bench]
-    unknown = set(arguments.bench or []) - {bench for _, bench, _ in BENCHES}
+    benches = [bench for _, bench in BENCHES if not arguments.bench or bench in arguments.bench]
+    unknown = set(arguments.bench or []) - {bench for _, bench in BENCHES}
     if unknown:
         print(f"crossings.py: unknown bench {sorted(unknown)}", file=sys.stderr)
         return 2
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {bench: pool.submit(run_bench, bench, CROSSINGS) for bench in benches}
-        results = {bench: future.result() for bench, future in futures.items()}
+        fresh = {bench: future.result() for bench, future in futures.items()}
+    results = {}
+    if arguments.bench and os.path.isfile(RESULTS):
+        with open(RESULTS) as handle:
+            results = json.load(handle)
+    results.update(fresh)
+    os.makedirs(os.path.dirname(RESULTS), exist_ok=True)
+    with open(RESULTS, "w") as handle:
+        json.dump(results, handle, indent=1)
     with open(REPORT, "w") as handle:
         handle.write(report(results, CROSSINGS))
-    failed = sum("failed" in outcome for outcomes in results.values() for outcome in outcomes)
+    failed = sum("failed" in outcome for outcomes in fresh.values() for outcome in outcomes)
     print(f"crossings.py: {len(benches)} benches at {len(CROSSINGS)} crossings, {failed} runs failed; "
           f"written to {REPORT}")
     return 0

@@ -17,6 +17,13 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **OTA noise after CDS set by the sinks' thermal noise** over the loop bandwidth, not by the pair's 1/f. The tail went to 20 uA and a 3 pF output load narrows the noise bandwidth.
 - **A DC null taken in reset left about 100 pA**, which railed the output while integrating in the loop bench. The null is now iterated in the integrating state.
 
+- **Cascodes out of saturation at fast_hot (R3-3).** Gates from passive stacks left the PMOS cascode 0.17 V across it against a Vdsat of 0.27 V. A passive replica of the NMOS sinks spread 1.7 times over the corners, so the NMOS cascode gates now come from a small amplifier that holds a replica sink's drain at 2/15 of vref, and the PMOS cascode gate from a triode stack of mirror units at the mirror's density. The replica amplifier's own offset moves the sinks' Vds one for one, so its pair is 128 um2 in weak inversion.
+- **Reset loop at 59 degrees** with the 3 pF load once the cascodes were replica-biased. The load went to 5 pF, in five 1 pF MIM units (R3-9, none wider than 30 um).
+- **Reset take.** The CTIA in reset must take the skim current at a row change; the row asks for twice the 10 uA at 27 C. ctia_loop sweeps a current into int in reset and reads where int has moved 0.5 V: 20.5 uA at tt, a thin margin.
+- **A PMOS margin read with the wrong sign.** ngspice gives a PMOS's vds and vdsat as negative numbers, so the first headroom figure was meaningless for the PMOS devices; the deck takes their magnitudes.
+- **Device probes void on the extracted CTIA.** Extraction renumbers the transistors and splits them into fingers, so the headroom deck's @m probes by schematic name found nothing. scripts/ctia_headroom.py now rebuilds the deck's device lists from each run's netlist, leaving out the reset switches, the triode stack and the layout's dummies, and fails if it cannot find them. An extracted finger may have drain and source swapped, so both margins take magnitudes.
+- **Layout.** The first runs of layout/ctia.tcl had shorts and DRC errors, each mended in the script until Magic and KLayout reported no DRC error and netgen matched the schematic. Magic extracts about 41 fF more on each MIM unit than the schematic's value.
+
 ## CDS and follower
 
 - **35 degrees of phase margin on the first cut**, from the right-half-plane zero of the Miller capacitor. A res_high_po in series with it (46 kOhm) moves the zero into the left half plane.
@@ -46,10 +53,10 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 
 ## Skim source and trim DAC
 
-- **Bit weights off by up to 80%.** Bits drawn as single devices of W = 1 to 64 um put the 1 um bit in a narrow-width bin, so the low bits were light (DNL 0.65 LSB). Every unit is now one 1 um finger (nf = 2^k), and DNL is 0.05 LSB.
-- **Replica PMOS pushed into triode.** The diode's NMOS follower had body effect, so its Vgs rose to 1.2 to 1.45 V and, with the wells at vskim, ss at 27 C put the replica drain at 1.19 V with 0.19 V across the MN1 copies. Wells tied to each source and a short, wide follower (W=400, L=0.5) fixed it.
-- **Output drain not tracking the replica drain.** A resistor-divider cascode gate let the output drain drift, for -16 to +31 nA of offset. The follower's sink is now mirrored from the DAC reference, which keeps the drop to the cascode gate nearly constant.
-- **Top codes compressed at slow_cold** when the DAC's output mirror was lengthened to 10 to 12 segments for noise (range_up 117 nA at 12 segments). It is back at 8 segments, so the DAC sits above its noise share (0.074 mV against about 0.062 mV at tt).
+- **Bit weights off by up to 80%.** Bits drawn as single devices of W = 1 to 64 um put the 1 um bit in a narrow-width bin, so the low bits were light (DNL 0.65 LSB). Every unit is now its own stack of 1 um fingers. The kit's corner shift of Vt follows an instance's total width too, so units built with nf moved apart at slow and fast; each unit is now its own instances.
+- **Trim DAC on vskim, 27 uA outside the power row (R3-1).** The DAC was built at 64 times its output and carried its full current at every code. It is now sign and magnitude on vdd: bits 0 to 5 feed a source mirror at and above code 64 and a sink mirror below it, with one extra unit so that code 64 - x gives x units, and the DAC is idle at mid code. Its reference is a 1/62.5 copy of a replica unit on vdd. The vskim current less the replica and output currents is now 70 fA at tt (skim_dc.vskim_other_na), and the skim draws 0.9 uA from vdd.
+- **The skim returned 76 nA too much at ff, 5.5 V, -20 C (R3-2).** The replica's injection copies had 3.84 V across them where MN1 has 0.5 V. A small amplifier now drives the replica PMOS gates so that the copies' common drain sits at vref, as MN1's drain int does under the CTIA, and the output PMOS, an exact replica unit, then has the replica's Vsd (R3-10): within 9 mV at every corner. The step at ff, 5.5 V, -20 C reads -0.87%.
+- **The replica loop settled at either of two operating points.** With pg left near vskim or pulled to ground by a fast supply ramp, the amplifier's 1 uA tail took hundreds of us to move it back, and one cut stayed at zero current. A start-up current from a small copy of the injection transistor biases the amplifier whatever pg does, and a boost pulls pg down or up while a finger of the trim reference carries less than 4/6 or more than 8/6 of that current; both fade before the replica reaches its current. Start-up is 20 to 54 us over the corners.
 
 ## Trim bench and loop bench
 
