@@ -279,6 +279,7 @@ ring p $xp $pring_b [expr {$pair_r + 2.5}] $pring_t
 
 # INTEGRATION CAPACITOR
 # Cint's four units in the middle of a 2 x 4 array, dummies (both plates on vss) at the ends.
+set wc 20.98
 set x_int [expr {$pair_r + 6.0}]
 set cx0 [expr {$x_int + 16.0}]
 set cy0 [expr {$nring_b + 11.5}]
@@ -286,20 +287,20 @@ for {set c 0} {$c < 4} {incr c} {
     for {set r 0} {$r < 2} {incr r} {
         set x [expr {$cx0 + 26.0 * $c}]
         set y [expr {$cy0 + 25.0 * $r}]
-        cap CI_${c}_$r 21.5 $x $y
+        cap CI_${c}_$r $wc $x $y
         if {$c == 0 || $c == 3} {
-            rect m4 [expr {$x + 9.8}] [expr {$y - 1}] [expr {[strip 21.5 $x] + 0.2}] [expr {$y + 1}]
+            rect m4 [expr {$x + $wc / 2.0 - 0.95}] [expr {$y - 1}] [expr {[strip $wc $x] + 0.2}] [expr {$y + 1}]
         } else {
-            via4 [topc 21.5 $x] $y
+            via4 [topc $wc $x] $y
         }
     }
 }
 # bottoms of the Cint units on met3, tops joined on met5
 rect m3 [expr {$cx0 + 26 + 5}] [expr {$cy0 - 3}] [expr {$cx0 + 52 - 5}] [expr {$cy0 + 28}]
-rect m5 [topc 21.5 [expr {$cx0 + 26}]] [expr {$cy0 - 1.0}] [topc 21.5 [expr {$cx0 + 52}]] [expr {$cy0 + 26.0}]
+rect m5 [topc $wc [expr {$cx0 + 26}]] [expr {$cy0 - 1.0}] [topc $wc [expr {$cx0 + 52}]] [expr {$cy0 + 26.0}]
 # dummy columns down to the load row's vss strips on met4
 foreach {c u} {0 XCL1 3 XCL4} {
-    set sx [strip 21.5 [expr {$cx0 + 26.0 * $c}]]
+    set sx [strip $wc [expr {$cx0 + 26.0 * $c}]]
     set lx [strip 22.2 $ux($u)]
     rect m4 [expr {$sx - 0.24}] [expr {$cy0 + 25}] [expr {$sx + 0.24}] [expr {$cap_top + 1.5}]
     rect m4 [expr {min($sx, $lx) - 0.24}] [expr {$cap_top + 1.0}] [expr {max($sx, $lx) + 0.24}] [expr {$cap_top + 1.5}]
@@ -311,7 +312,7 @@ foreach r {D1 D2} {
     up $x_int $int_bus($r) 5
 }
 rect m5 [expr {$x_int - 1.0}] [expr {$int_bus(D2) - 1.0}] [expr {$x_int + 1.0}] [expr {$int_bus(D1) + 1.0}]
-rect m5 [expr {$x_int - 1.0}] [expr {$int_bus(D2) - 1.0}] [topc 21.5 [expr {$cx0 + 26}]] [expr {$int_bus(D2) + 1.0}]
+rect m5 [expr {$x_int - 1.0}] [expr {$int_bus(D2) - 1.0}] [topc $wc [expr {$cx0 + 26}]] [expr {$int_bus(D2) + 1.0}]
 
 # ROW C: PMOS CASCODES IN THEIR OWN WELLS, THE REPLICA CASCODE, RESET SWITCH
 set yb [expr {$pring_t + 1.5 + 6.0 + 1.2}]
