@@ -148,6 +148,31 @@ if gox[0] > 0
 end
 echo "a0_db = $&a0"
 
+* CASCODE BIAS LOOP
+* The replica amplifier makes xn follow xr, 2/15 of the cell's vref, with no network between, so a
+* signal on the cell's vref pin alone gives H = xn/xr and the return ratio T = H/(1 - H). The OTA's
+* pair also sees that signal; what its source nodes couple into vbnc is left in the figure.
+alter vrefd acmag = 1
+ac dec 40 10 1g
+let h = v(xdut.xn)/v(xdut.xr)
+let tb = h/(1 - h)
+let tbdb = db(tb)
+let tbph = 180/pi*cph(tb)
+let ugfb = 0
+let phb = 0
+meas ac ugfb when tbdb=0 fall=1
+meas ac phb find tbph when tbdb=0 fall=1
+let pmb = 180 + phb
+if ugfb = 0
+  let pmb = 0
+end
+let ugfb_khz = ugfb/1e3
+let tb0_db = tbdb[0]
+echo "pm_bias_deg = $&pmb"
+echo "ugf_bias_khz = $&ugfb_khz"
+echo "t0_bias_db = $&tb0_db"
+alter vrefd acmag = 0
+
 * IDLE CURRENT
 * The CTIA's vdd pin and its reference current from the bias cell, averaged over a transient while
 * integrating with the output near vref.

@@ -25,7 +25,8 @@ vpl place int 0
 
 vddc vdd vdd_ctia 0
 vibc ib_ctia ib_dut 0
-xdut vdd_ctia 0 int ctia_out vref rst rst_b ib_dut ctia
+vrefd vref_d vref dc 0 ac 0
+xdut vdd_ctia 0 int ctia_out vref_d rst rst_b ib_dut ctia
 
 * LOOP PROBE
 * Cint and the reset switch close the loop inside the cell, so no pin can be broken. After the

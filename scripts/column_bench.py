@@ -108,15 +108,18 @@ def run_session(text, folder, name):
     return log
 
 
+def signoff_paths():
+    """The run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this through signoff")
+
+
 def main(argv):
     if len(argv) != 2:
         raise BenchError("usage: column_bench.py DECK")
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run this through signoff")
+    folder, header, netlist = signoff_paths()
     text = link_cosim_images(prepare(argv[1], header, netlist), folder)
     blocks = control_blocks(text)
     if not blocks or SEARCH_BEGIN not in text:

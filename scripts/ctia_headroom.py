@@ -5,12 +5,11 @@ the ctia subcircuit in $SIGNOFF_NETLIST. The reset switches and their dummy, the
 biases the PMOS cascodes, and the layout's dummies (drain on source) are left out.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from column_bench import BenchError, figures, prepare, run_session
+from column_bench import BenchError, figures, prepare, run_session, signoff_paths
 
 CELL = "ctia"
 SWITCH_GATES = {"rst", "rst_b"}
@@ -100,12 +99,7 @@ def with_lists(text, lists):
 def main(argv):
     if len(argv) != 2:
         raise BenchError("usage: ctia_headroom.py DECK")
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run this through signoff")
+    folder, header, netlist = signoff_paths()
     lists = checked(mosfets(subckt_lines(Path(netlist).read_text(), CELL)))
     text = with_lists(prepare(argv[1], header, netlist), lists)
     values = figures(run_session(text, folder, "headroom"))
