@@ -22,26 +22,27 @@ This is the readout of one column of an uncooled microbolometer imager, on SKY13
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` on the working tree before the last CI run (kind models, 9 min 19 s on 8 cores), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CDS capacitor (cds_cap) is simulated from its drawn layout, extracted (capacitance only); every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
+Every figure below comes from `signoff run signoff/column.toml` on the working tree before the CI run (SIGNOFF OPEN, every open item on signoff/pending), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CTIA and the CDS capacitor are simulated from their drawn layouts, extracted (capacitance only); every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| readout noise (estimate from .noise) | at most 1.0 mV rms | 0.37 to 0.80 mV | fast_hot | schematic, cds_cap extracted |
-| readout noise, stretch | at most 0.7 mV rms | 0.80 mV, missed | fast_hot | schematic, cds_cap extracted |
-| 15 nA step at typical | 225.04 to 238.96 mV | 230.78 mV | tt | schematic, cds_cap extracted |
-| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.86% to -0.52% | fast_hot | schematic, cds_cap extracted |
-| linear swing, 4.5 V and -20 C | at least 2.2 V | 2.77 to 2.92 V | fast_hot process | schematic, cds_cap extracted |
-| trim range below and above mid code at 10 uA | at least 150 nA each | 160.3 and 157.9 nA | fast_hot | schematic |
-| CTIA phase margin, integrating and in reset | at least 60 degrees | 76.4 and 64.8 degrees | fast_hot | schematic |
-| CDS amplifier phase margin | at least 60 degrees | 79.0 degrees | fast_hot | schematic |
-| bias start-up, settled to 1% of the live DC state | at most 100 us | 23.5 us | slow_cold | schematic |
-| column power at typical, vdd and vdig | at most 0.6 mW | 0.526 mW | tt | schematic, cds_cap extracted |
+| readout noise (estimate from .noise) | at most 1.0 mV rms | 0.37 to 0.80 mV | fast_hot | schematic, CTIA and cds_cap extracted |
+| readout noise, stretch | at most 0.7 mV rms | 0.80 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
+| 15 nA step at typical | 225.04 to 238.96 mV | 231.07 mV | tt | schematic, CTIA and cds_cap extracted |
+| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.49% to -0.38% | slow_cold | schematic, CTIA and cds_cap extracted |
+| linear swing, 4.5 V and -20 C | at least 2.2 V | 2.98 to 3.07 V | fast_hot process | schematic, CTIA and cds_cap extracted |
+| trimmed dark level, 30 samples | within 30 mV | -19.9 to +19.4 mV | tt | schematic, CTIA and cds_cap extracted |
+| trim range below and above mid code at 10 uA | at least 150 nA each | 159.5 and 157.1 nA | fast_hot | schematic |
+| CTIA phase margin, integrating and in reset | at least 60 degrees | 78.0 and 67.5 degrees | fast_hot | extracted |
+| CDS amplifier phase margin | at least 60 degrees | 79.0 degrees | fast_hot | schematic, cds_cap extracted |
+| bias start-up, settled to 1% of the live DC state | at most 100 us | 23.5 us | slow_cold | schematic, CTIA loads extracted |
+| column power at typical, vdd and vdig | at most 0.6 mW | 0.449 mW | tt | schematic, CTIA and cds_cap extracted |
 
-The trimmed dark level missed in that run (-60.7 to -25.2 mV against 30 mV) because trim/constants.toml still held the pedestal of the earlier ten-unit follower. The constants were then measured again with `make trim-constants` (pedestal 1129.4 mV, gain -15.36 mV/nA), and the clean-clone CI run (.ci/run, SIGNOFF OPEN for both configurations) then gave -18.1 to +17.4 mV over the 30 samples, inside the 30 mV row and the 20 mV stretch.
+The column power counts the trim DAC, which now runs from vdd; only the replica branch and the skim output stay on vskim (vskim_other, 7e-8 nA). It is 0.25, 0.45 and 0.85 mW at slow_cold, tt and fast_hot, because the bias reference spreads from -37% to +72%.
 
-The project's own rows include: the CDS division dB/dA in the step bench (0.9962 at worst) and in the hold bench (0.9964), the error held on B when the sample switch opens (0.062%), the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.11 to 2.95%, and 0.80 to 0.87% over 10 samples), the clamp pedestal on B (-1.24 to -0.97 mV), the placement amplifier's phase margin (79.5 degrees at worst), the bias start-up over 30 samples (20.6 us at worst), the follower gain at 4.5 V (0.9948), the CDS chain's current (26.5 uA), the skim offset at code 64 (-0.6 to 16.5 nA), the step at ss, 4.5 V, 85 C (-0.42%) and at 4.5 V, 27 C on ss with high resistors (-0.45%), and the linear swing at 4.5 V and 85 C (2.71 V at worst). The column power is 0.30, 0.53 and 1.00 mW at slow_cold, tt and fast_hot, because the bias reference spreads from -37% to +72%.
+The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.0 dB at worst), its least Vds - Vdsat over every OTA device (0.122 V at fast_hot, 0.122 V at 4.5 V, 0.151 V at -20 C on fast devices, 0.132 V at 85 C on slow ones), its cascode bias loop (94.5 degrees), its supply current (53.8 uA) and the current it takes in reset (20.05 uA against 20, a thin margin); the skim's offset at code 64 (-6.3 to -1.5 nA, and within 6.3 nA at four crossings), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.7 us at slow_cold, 23.6 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.65%) and at ss, 4.5 V, 85 C (-0.47%); the linear swing at 4.5 V and 85 C (2.73 V); the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.06 to 3.36%, and 0.48 to 0.67% over 10 samples), the clamp pedestal (-1.16 to -0.92 mV), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier's phase margin (79.5 degrees) and the bias start-up over 30 samples (20.6 us at worst); the follower gain at 4.5 V (0.9948) and the CDS chain's current (26.5 uA).
 
-The step at ff, 5.5 V, -20 C reads -99% (step_fast_cold): the replica's injection copies see far more drain voltage than MN1 there, and the cascode that fixes it is not built yet. The CTIA is not drawn yet, and the skim's repairs (the trim DAC's overhead on vskim, the replica drain, the replica loop's benches) are open; signoff/pending lists them with every other open item. The drawn CDS capacitor passes DRC in KLayout and Magic and matches LVS (`signoff run signoff/core.toml`, doc/cds_cap_layout.png).
+The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS on the working tree) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 78.0 and 67.5 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet: the Python model, the logic's bench, reset test and flow, their faults and the trim drift run.
 
 ## Use
 
