@@ -205,3 +205,21 @@ bench and flow.
        replica's.
      - Project rows skim_vsd_match (within 50 mV; -9 to -3 mV at the three corners) and
        replica_diode_margin (at least 0.15 V; 1.30 V or more), schematic.
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench at eight crossings of process, supply, temperature
+and passives; doc/crossings.md holds every figure with its command. Two cases missed there:
+
+* The follower's gain with the pin at 4.2 V was 0.986 on ff at 4.5 V and 85 C and 0.985 on ss with
+  low resistors at 85 C. The current source's units were widened from 40 to 80 um (0.9906 and 0.9902
+  after, signoff sim cds_loop at both crossings, schematic), and the project row sf_gain_top_hot holds
+  the first crossing in CI.
+* At ff, 5.5 V, 85 C with high resistors the CTIA takes 19.3 uA in reset before int runs away,
+  against the 20 uA that ctia_reset_take asks at tt. No row of signoff/column.toml reaches that
+  corner, and the case stands open in signoff/pending (crossing_reset_take).
+
+The step, the skim offset, the linear swing, the loops and the start-up met their rows at every
+crossing. Rows that the configuration holds only at tt (step_typical, chain_current,
+ctia_supply_current, ctia_reset_take) print against limits that do not apply at a crossing.

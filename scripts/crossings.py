@@ -89,7 +89,10 @@ def report(results, crossings):
         "bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are "
         "simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, "
         "and every other cell from its schematic with its estimated wire loads. The crossings with res and cap against the "
-        "process come from the extra corners of crossings/crossings.toml.",
+        "process come from the extra corners of crossings/crossings.toml. Each bench prints every row that "
+        "reads its figures, so a row that the configuration holds only at tt (step_typical, chain_current, "
+        "ctia_supply_current, ctia_reset_take) or only at slow_cold (sf_gain_top) shows here as met or "
+        "missed against a limit that does not apply at that crossing.",
         "",
         "| crossing | corner and --at |",
         "|---|---|",
@@ -113,7 +116,14 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="run only these benches")
+    parser.add_argument("--rewrite", action="store_true", help="write the report again from the last results")
     arguments = parser.parse_args(argv)
+    if arguments.rewrite:
+        with open(RESULTS) as handle:
+            results = json.load(handle)
+        with open(REPORT, "w") as handle:
+            handle.write(report(results, CROSSINGS))
+        return 0
     benches = [bench for _, bench in BENCHES if not arguments.bench or bench in arguments.bench]
     unknown = set(arguments.bench or []) - {bench for _, bench in BENCHES}
     if unknown:

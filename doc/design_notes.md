@@ -41,6 +41,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **Dummies on vss would have put about 5 fF on B** through the fringe of the outer top plates. The dummies are shorted onto A, and one metal3 sheet ties every bottom plate, so B faces only A.
 - **Chain current was 34 uA.** The follower source went from ten units to six at the same density: 26.5 uA for the CDS amplifier and follower at tt, follower gain 0.995, chain noise 0.115 mV, phase margin at least 79 degrees.
 - **A planted layout fault that LVS did not see.** Leaving out the metal4 join between the two Ccds units of one column still matched LVS; we have not traced which path keeps those top plates on B. The layout fault now stops the strap to the hold capacitor short of its top plate, which leaves the hold capacitor off A.
+- **Follower gain 0.985 near the top at 4.5 V and 85 C.** The crossings found sf_gain_top at 0.9864 on ff at 4.5 V and 85 C and 0.9848 on ss with low resistors at 85 C, where the bias runs high and out = 4.2 V leaves the current source 0.3 V. Its units went from 40 to 80 um at L = 8 um: 0.9906 and 0.9902 (signoff sim cds_loop at those two crossings, schematic). The margin stays thin, and sf_gain_top_hot keeps the first crossing as a row.
 
 ## Bias
 
