@@ -42,7 +42,7 @@ The column power counts the trim DAC, which now runs from vdd; only the replica 
 
 The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.0 dB at worst), its least Vds - Vdsat over every OTA device (0.122 V at fast_hot, 0.122 V at 4.5 V, 0.151 V at -20 C on fast devices, 0.132 V at 85 C on slow ones), its cascode bias loop (94.5 degrees), its supply current (53.8 uA) and the current it takes in reset (20.05 uA against 20, a thin margin); the skim's offset at code 64 (-6.3 to -1.5 nA, and within 6.3 nA at four crossings), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.7 us at slow_cold, 23.6 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.65%) and at ss, 4.5 V, 85 C (-0.47%); the linear swing at 4.5 V and 85 C (2.73 V); the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.06 to 3.36%, and 0.48 to 0.67% over 10 samples), the clamp pedestal (-1.16 to -0.92 mV), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier's phase margin (79.5 degrees) and the bias start-up over 30 samples (20.6 us at worst); the follower gain at 4.5 V and the CDS chain's current (26.5 uA).
 
-After that run the follower's current source was widened for its gain near the top of its range at 4.5 V and 85 C, which the crossings found short (doc/design_review.rst, Crossings). `signoff sim signoff/column.toml cds_loop` then gave a follower gain of 0.9941 to 0.9944 at 4.5 V over the three corners and 0.9906 with the pin at 4.2 V on ff at 4.5 V and 85 C (sf_gain_top_hot), on the schematic, and an unchanged readout noise of 0.797 mV at fast_hot.
+After that run the follower's current source was widened for its gain near the top of its range at 4.5 V and 85 C, which the crossings found short (doc/design_review.rst, Crossings). `signoff sim signoff/column.toml cds_loop` then gave a follower gain of 0.9941 and 0.9944 at 4.5 V at slow_cold and fast_hot and 0.9906 with the pin at 4.2 V on ff at 4.5 V and 85 C (sf_gain_top_hot), on the schematic, and an unchanged readout noise of 0.797 mV at fast_hot.
 
 The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS on the working tree) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 78.0 and 67.5 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet: the Python model, the logic's bench, reset test and flow, their faults and the trim drift run.
 
