@@ -46,6 +46,8 @@ After that run the follower's current source was widened for its gain near the t
 
 The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS on the working tree) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 78.0 and 67.5 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet: the Python model, the logic's bench, reset test and flow, their faults and the trim drift run.
 
+The clean-clone CI run of this state (.ci/run, exit 0 in 47 min 40 s on 8 cores, over the 30-minute budget) ended SIGNOFF OPEN for the column, with every failure on signoff/pending, and SIGNOFF PASS for the core. With the widened follower it gave a trimmed dark level of -18.6 to +20.8 mV over the 30 samples (the 20 mV stretch missed by one sample), a step of 230.91 mV at tt and a column power of 0.450 mW.
+
 ## Use
 
 The whole column at typical, with a PNG of its three rows (doc/column_rows.png):
