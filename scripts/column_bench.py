@@ -108,6 +108,11 @@ def run_session(text, folder, name):
     return log
 
 
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.9g}")
+
+
 def signoff_paths():
     """The run folder, header and netlist that signoff gives a command bench."""
     try:
@@ -140,8 +145,7 @@ def main(argv):
     values = figures(run_session(body, folder, "bench"))
     if not values:
         raise BenchError("the bench printed no figure")
-    for name, value in {**found, **values}.items():
-        print(f"{name} = {value:.9g}")
+    print_figures({**found, **values})
 
 
 if __name__ == "__main__":

@@ -112,6 +112,11 @@ def report(results, crossings):
     return "\n".join(lines) + "\n"
 
 
+def read_results():
+    with open(RESULTS) as handle:
+        return json.load(handle)
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
@@ -119,8 +124,7 @@ def main(argv):
     parser.add_argument("--rewrite", action="store_true", help="write the report again from the last results")
     arguments = parser.parse_args(argv)
     if arguments.rewrite:
-        with open(RESULTS) as handle:
-            results = json.load(handle)
+        results = read_results()
         with open(REPORT, "w") as handle:
             handle.write(report(results, CROSSINGS))
         return 0
@@ -132,10 +136,7 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {bench: pool.submit(run_bench, bench, CROSSINGS) for bench in benches}
         fresh = {bench: future.result() for bench, future in futures.items()}
-    results = {}
-    if arguments.bench and os.path.isfile(RESULTS):
-        with open(RESULTS) as handle:
-            results = json.load(handle)
+    results = read_results() if arguments.bench and os.path.isfile(RESULTS) else {}
     results.update(fresh)
     os.makedirs(os.path.dirname(RESULTS), exist_ok=True)
     with open(RESULTS, "w") as handle:

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from column_bench import BenchError, figures, prepare, run_session, signoff_paths
+from column_bench import BenchError, figures, prepare, print_figures, run_session, signoff_paths
 
 CELL = "ctia"
 SWITCH_GATES = {"rst", "rst_b"}
@@ -34,8 +34,8 @@ def subckt_lines(text, name):
         if not words:
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            if inside or body:
-                raise BenchError(f"subcircuit {name} defined twice")
+            if inside:
+                raise BenchError(f"subcircuit {name} opens again before its .ends")
             inside = True
             continue
         if inside and words[0].lower() == ".ends":
@@ -105,9 +105,7 @@ def main(argv):
     values = figures(run_session(text, folder, "headroom"))
     if "margin_v" not in values:
         raise BenchError("the deck printed no margin_v")
-    print(f"devices_checked = {len(lists['nmos']) + len(lists['pmos'])}")
-    for name, value in values.items():
-        print(f"{name} = {value:.9g}")
+    print_figures({"devices_checked": len(lists["nmos"]) + len(lists["pmos"]), **values})
 
 
 if __name__ == "__main__":
