@@ -3,6 +3,10 @@
 * Rows follow one another from row 0, one address bit a pulse train, so row k is read in row slot k.
 * Bench edges fall half a clock after the rising edge that the logic samples.
 
+* SOLVER
+* KLU factors the column's 7,200 equations faster than Sparse 1.3, which this ngspice takes by default.
+.options klu
+
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
 vvskim vskim 0 {vdd}

@@ -11,6 +11,8 @@ XARRAY bolo0 bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11
 .include ../benches/vb_search.inc
 
 .control
+* XSPICE would cut trtol to 1 for the whole circuit because of the logic; the analog default is kept
+set xtrtol=7
 save i(vvdd) i(vvdig) v(vdd) v(vdig) v(out)
 tran 5n 134u 0 50n
 

@@ -59,7 +59,9 @@ let skim_dc_ua = 1e6*iskim
 echo "skim_dc_ua = $&skim_dc_ua"
 
 * FAST RAMP
-tran 20n 301u 0 100n
+* Steps of up to 1/200 of the run: LTE control places the points where the currents move, and the
+* settle time moved by 0.17 us against 50 ns steps at tt.
+tran 20n 301u 0 500n
 let iskim = -i(vskimmeter)
 wrdata replica_startup_fast.txt iskim
 echo "ramp fast 1e-6 replica_startup_fast.txt" >> replica_startup.txt
@@ -69,7 +71,7 @@ echo "ramp fast 1e-6 replica_startup_fast.txt" >> replica_startup.txt
 alterparam ramp=1m
 reset
 alter vvb dc = $vb_found
-tran 200n 1.3m 0 500n
+tran 200n 1.3m 0 5u
 let iskim = -i(vskimmeter)
 wrdata replica_startup_slow.txt iskim
 echo "ramp slow 1e-3 replica_startup_slow.txt" >> replica_startup.txt

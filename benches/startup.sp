@@ -54,7 +54,9 @@ echo "ib_sf_ua = $&sf_ua"
 echo "iplace_na = $&place_na"
 
 * FAST RAMP
-tran 20n 301u 0 50n
+* Steps of up to 1/200 of the run: LTE control places the points where the currents move, and the
+* settle time moved by 0.17 us against 50 ns steps at tt.
+tran 20n 301u 0 500n
 let ib_ctia = i(vctia)
 let ib_cds = i(vcds)
 let ib_sf = i(vsf)
@@ -65,7 +67,7 @@ echo "ramp fast 1e-6 startup_fast.txt" >> startup.txt
 * SLOW RAMP
 alterparam ramp=1m
 reset
-tran 200n 1.3m 0 500n
+tran 200n 1.3m 0 5u
 let ib_ctia = i(vctia)
 let ib_cds = i(vcds)
 let ib_sf = i(vsf)

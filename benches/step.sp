@@ -28,6 +28,8 @@ cstrap cint_top 0 0.177p
 .include ../benches/vb_search.inc
 
 .control
+* XSPICE would cut trtol to 1 for the whole circuit because of the logic; the analog default is kept
+set xtrtol=7
 save v(out) v(xcol.xcore.b) v(xcol.xcore.a) v(xcol.xcore.ctia_out) v(xcol.xcore.col) v(vref) i(vpix1) i(vpix2) i(vcint)
 tran 5n 198u 0 50n
 

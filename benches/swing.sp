@@ -2,6 +2,10 @@ swing: sixteen graded pixels at the cold, low-supply end, column_core driven by 
 .include ../cells/column.spice
 .include ../benches/bolometer.spice
 
+* SOLVER
+* KLU factors the column's 7,200 equations faster than Sparse 1.3, which this ngspice takes by default.
+.options klu
+
 * The bench drives column_core's 1.8 V controls in the logic's row timing, through 1 kOhm with 2 ns
 * edges as the logic's outputs would. Without the 4 MHz clock in the run the time step follows
 * the analog nodes only, so sixteen rows fit the run time of three rows with the logic.
@@ -125,7 +129,9 @@ alterparam ipix_unit = $&unit
 reset
 alter vvb dc = $vb_found
 save v(out) v(vref) i(vpix0) i(vpix1) i(vpix2) i(vpix3) i(vpix4) i(vpix5) i(vpix6) i(vpix7) i(vpix8) i(vpix9) i(vpix10) i(vpix11) i(vpix12) i(vpix13) i(vpix14) i(vpix15)
-tran 5n 1029.125u 0 50n
+* The switch edges are breakpoints; a step of up to one clock halves the time points of 50 ns steps
+* and moves a row's level by less than 0.1 mV.
+tran 5n 1029.125u 0 250n
 
 * READINGS
 * Row r integrates pixel r and is read against vref early in row r + 1.

@@ -2,6 +2,10 @@ trim: column core, DC readings of the net integration current and confirming int
 .include ../cells/column.spice
 .include ../benches/bolometer.spice
 
+* SOLVER
+* KLU factors the column's 7,200 equations faster than Sparse 1.3, which this ngspice takes by default.
+.options klu
+
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
 vvskim vskim 0 {vdd}

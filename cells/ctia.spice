@@ -50,7 +50,7 @@ XRD14 xr rd14 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD15 rd14 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * INPUT PAIR AND TAIL
-XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=16 ad=23.2 as=23.2 pd=90.6 ps=90.6 $ 20 uA, 16 tail units, sinks 20 uA in reset
+XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=85 l=8 nf=17 ad=24.65 as=24.65 pd=96.26 ps=96.26 $ 21.25 uA, 17 tail units: the take in reset is the tail, 20 uA even with high resistors at ff, 85 C; 1.25 uA under the 22.5 uA sinks keeps the cascodes on
 XM1 f1 int tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ wide and short for gm/Id near weak inversion, well tied to tail
 XM2 f2 vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ matches XM1
 

@@ -216,9 +216,14 @@ and passives; doc/crossings.md holds every figure with its command. Two cases mi
   low resistors at 85 C. The current source's units were widened from 40 to 80 um (0.9906 and 0.9902
   after, signoff sim cds_loop at both crossings, schematic), and the project row sf_gain_top_hot holds
   the first crossing in CI.
-* At ff, 5.5 V, 85 C with high resistors the CTIA takes 19.3 uA in reset before int runs away,
-  against the 20 uA that ctia_reset_take asks at tt. No row of signoff/column.toml reaches that
-  corner, and the case stands open in signoff/pending (crossing_reset_take).
+* At ff, 5.5 V, 85 C with high resistors the CTIA took 19.3 uA in reset before int ran away,
+  against the 20 uA that ctia_reset_take asks at tt, while the skim current at 85 C is still 10 uA.
+  The take is the tail current; the tail went from 16 to 17 units (21.25 uA, still under the 22.5 uA
+  sinks). After it: 20.03 uA there (signoff sim crossings/crossings.toml ctia_loop --corner
+  fast_res_high --samples 0, CTIA extracted) and 21.30 uA at tt (signoff sim ctia_loop --corner tt,
+  extracted). No row of signoff/column.toml reaches ff with high resistors; the project row
+  ctia_reset_take_hot holds the take at slow_cold at 85 C, the hot corner with high resistors that
+  the configuration reaches.
 
 The step, the skim offset, the linear swing, the loops and the start-up met their rows at every
 crossing. Rows that the configuration holds only at tt (step_typical, chain_current,

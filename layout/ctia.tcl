@@ -366,6 +366,7 @@ lassign [row $x0 $yb {
     {XMAT p 5 8 1 vbp vdd ta}
     {XM0A p 10 8 4 vbp vdd tail}
     {XM0B p 10 8 4 vbp vdd tail}
+    {XM0C p 5 8 1 vbp vdd tail}
     {XMA1 p 8 8 2 xn ta vbnc}
     {XMA2 p 8 8 2 xr ta am}
 }] gates stripes xr_a

@@ -1,8 +1,10 @@
 """Runs each block's shortest bench at the crossings of process, supply, temperature and passives
 that the specification's ranges allow, and writes doc/crossings.md from what signoff sim printed."""
 import argparse
+import datetime
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -65,7 +67,8 @@ def run_one(bench, corner, at):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
-    result = subprocess.run(command, capture_output=True, text=True)
+    folder = os.path.join(os.path.dirname(RESULTS), bench, corner + ("_" + at.replace("=", "_") if at else ""))
+    result = subprocess.run(command + ["--out", folder], capture_output=True, text=True)
     try:
         summary, rows = parse(bench, result.stdout)
     except CrossingError as error:
@@ -76,9 +79,11 @@ def run_one(bench, corner, at):
     return {"command": " ".join(command), "summary": summary, "rows": rows}
 
 
-def run_bench(bench, crossings):
-    # one bench's crossings run in turn, because they share the bench's run folder
-    return [run_one(bench, corner, at) for _, corner, at in crossings]
+def run_stamp():
+    """The day and the commit of a run, marked + when the working tree differed from it."""
+    described = subprocess.run(["git", "describe", "--always", "--dirty=+"], capture_output=True, text=True)
+    commit = described.stdout.strip() if described.returncode == 0 else "no commit"
+    return f"{datetime.date.today().isoformat()} at {commit}"
 
 
 def report(results, crossings):
@@ -92,7 +97,8 @@ def report(results, crossings):
         "process come from the extra corners of crossings/crossings.toml. Each bench prints every row that "
         "reads its figures, so a row that the configuration holds only at tt (step_typical, chain_current, "
         "ctia_supply_current, ctia_reset_take) or only at slow_cold (sf_gain_top) shows here as met or "
-        "missed against a limit that does not apply at that crossing.",
+        "missed against a limit that does not apply at that crossing. A bench's section names the day and the "
+        "commit of its run where they were recorded; a + marks a working tree that differed from that commit.",
         "",
         "| crossing | corner and --at |",
         "|---|---|",
@@ -102,7 +108,10 @@ def report(results, crossings):
     for block, bench in BENCHES:
         if bench not in results:
             continue
-        lines += ["", f"## {bench} ({block})", "", "| crossing | rows | figures |", "|---|---|---|"]
+        lines += ["", f"## {bench} ({block})", ""]
+        if bench in results.get("runs", {}):
+            lines += [f"Run {results['runs'][bench]}.", ""]
+        lines += ["| crossing | rows | figures |", "|---|---|---|"]
         for (label, _, _), outcome in zip(crossings, results[bench]):
             if "failed" in outcome:
                 lines.append(f"| {label} | did not run: {outcome['failed']} | |")
@@ -115,6 +124,44 @@ def report(results, crossings):
 def read_results():
     with open(RESULTS) as handle:
         return json.load(handle)
+
+
+def read_report(text, crossings):
+    """The results that a written report holds, so that --bench can renew some benches without the others'
+    stored results; a table that does not list every crossing in order fails."""
+    known = {bench for _, bench in BENCHES}
+    results = {"runs": {}}
+    bench = None
+    for line in text.splitlines():
+        heading = re.match(r"^## (\w+) \(", line)
+        if heading:
+            bench = heading[1]
+            if bench not in known:
+                raise CrossingError(f"{REPORT}: unknown bench {bench}")
+            results[bench] = []
+            continue
+        if bench is None:
+            continue
+        stamp = re.match(r"^Run (.+)\.$", line)
+        if stamp:
+            results["runs"][bench] = stamp[1]
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("| ") else []
+        if len(cells) != 3 or cells[0] == "crossing":
+            continue
+        label, corner, at = crossings[len(results[bench])] if len(results[bench]) < len(crossings) else (None,) * 3
+        if cells[0] != label:
+            raise CrossingError(f"{REPORT}: {bench} lists '{cells[0]}' where '{label}' belongs")
+        command = " ".join(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+                           + (["--at", at] if at else []))
+        if cells[1].startswith("did not run: "):
+            results[bench].append({"command": command, "failed": cells[1][len("did not run: "):]})
+        else:
+            results[bench].append({"command": command, "summary": cells[2], "rows": cells[1].split("<br>")})
+    for name, outcomes in results.items():
+        if name != "runs" and len(outcomes) != len(crossings):
+            raise CrossingError(f"{REPORT}: {name} lists {len(outcomes)} crossings, not {len(crossings)}")
+    return results
 
 
 def main(argv):
@@ -134,10 +181,18 @@ def main(argv):
         print(f"crossings.py: unknown bench {sorted(unknown)}", file=sys.stderr)
         return 2
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {bench: pool.submit(run_bench, bench, CROSSINGS) for bench in benches}
-        fresh = {bench: future.result() for bench, future in futures.items()}
-    results = read_results() if arguments.bench and os.path.isfile(RESULTS) else {}
+        futures = {bench: [pool.submit(run_one, bench, corner, at) for _, corner, at in CROSSINGS]
+                   for bench in benches}
+        fresh = {bench: [future.result() for future in runs] for bench, runs in futures.items()}
+    results = {}
+    if arguments.bench and os.path.isfile(RESULTS):
+        results = read_results()
+    elif arguments.bench and os.path.isfile(REPORT):
+        with open(REPORT) as handle:
+            results = read_report(handle.read(), CROSSINGS)
     results.update(fresh)
+    stamp = run_stamp()
+    results.setdefault("runs", {}).update({bench: stamp for bench in fresh})
     os.makedirs(os.path.dirname(RESULTS), exist_ok=True)
     with open(RESULTS, "w") as handle:
         json.dump(results, handle, indent=1)

@@ -20,6 +20,9 @@ TCLK = 250e-9
 ROW_CLOCKS = 256
 HOLD_OHMS = 1e3
 OPEN_OHMS = 1e12
+# The switch edges are breakpoints, so a step of one clock only spans the slow integration: half the
+# time points of a 50 ns step, and the dark level moves by less than 0.1 mV.
+MAX_STEP = 250e-9
 
 # The dark level is read in the second row's output window, clocks 258 to 262 after its start, with
 # out holding since the sample switch opened at clock 254.
@@ -207,7 +210,7 @@ class Column:
                 *code_commands(code),
                 f"alter rhold resistance={OPEN_OHMS:g}",
                 "destroy all",
-                f"tran 5n {read_end + 0.5e-6:.6g} 0 50n",
+                f"tran 5n {read_end + 0.5e-6:.6g} 0 {MAX_STEP:g}",
                 f"meas tran out_read avg v(out) from={read_start:.6g} to={read_end:.6g}",
                 f"meas tran vref_read avg v(vref) from={read_start:.6g} to={read_end:.6g}",
                 f"meas tran ctia_end find v(xcore.ctia_out) at={INTEGRATION_END * TCLK:.6g}",

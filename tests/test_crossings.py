@@ -6,7 +6,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from crossings import CROSSINGS, CrossingError, parse, report  # noqa: E402
+from crossings import CROSSINGS, CrossingError, parse, read_report, report  # noqa: E402
 
 OUTPUT = """skim_dc fast_hot temp=-20.0: vb_v=2.3, offset_na=-75.6, skim_ua=3.3
 row skim_offset, missed on the schematic: -75.6 nA (at least -20, at most 20) at fast_hot temp=-20.0
@@ -37,3 +37,41 @@ def test_report_lists_a_failed_run():
     text = report(results, CROSSINGS)
     assert "| ss, 4.5 V, -20 C, res and cap high | skim_offset, met | offset_na=1 |" in text
     assert text.count("did not run: no rows") == len(CROSSINGS) - 1
+
+
+def some_results():
+    outcomes = [{"command": "c", "summary": f"take_ua={20 + k}", "rows": [f"ctia_reset_take, met {k}", "a0, met"]}
+                for k in range(len(CROSSINGS))]
+    outcomes[3] = {"command": "c", "failed": "no rows"}
+    return {"ctia_loop": outcomes, "runs": {"ctia_loop": "2026-12-23 at abc123+"}}
+
+
+def test_report_reads_back():
+    results = read_report(report(some_results(), CROSSINGS), CROSSINGS)
+    assert results["runs"] == {"ctia_loop": "2026-12-23 at abc123+"}
+    outcomes = results["ctia_loop"]
+    assert [outcome.get("summary") for outcome in outcomes][:3] == ["take_ua=20", "take_ua=21", "take_ua=22"]
+    assert outcomes[3]["failed"] == "no rows"
+    assert outcomes[7]["rows"] == ["ctia_reset_take, met 7", "a0, met"]
+    assert outcomes[7]["command"].endswith("ctia_loop --corner fast_res_high --samples 0")
+    assert outcomes[0]["command"].endswith("--corner slow_cold --samples 0")
+
+
+def test_report_with_crossings_out_of_order_fails():
+    lines = report(some_results(), CROSSINGS).splitlines()
+    rows = [k for k, line in enumerate(lines) if line.startswith("| ss, 4.5 V, -20 C, res and cap high | ctia")]
+    lines[rows[0]], lines[rows[0] + 1] = lines[rows[0] + 1], lines[rows[0]]
+    with pytest.raises(CrossingError):
+        read_report("\n".join(lines), CROSSINGS)
+
+
+def test_report_missing_a_crossing_fails():
+    lines = [line for line in report(some_results(), CROSSINGS).splitlines() if "res and cap high | ctia" not in line
+             or "85 C" not in line or "ff" not in line]
+    with pytest.raises(CrossingError):
+        read_report("\n".join(lines), CROSSINGS)
+
+
+def test_report_with_an_unknown_bench_fails():
+    with pytest.raises(CrossingError):
+        read_report("## nobench (block)\n", CROSSINGS)

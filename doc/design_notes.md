@@ -19,7 +19,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 
 - **Cascodes out of saturation at fast_hot (R3-3).** Gates from passive stacks left the PMOS cascode 0.17 V across it against a Vdsat of 0.27 V. A passive replica of the NMOS sinks spread 1.7 times over the corners, so the NMOS cascode gates now come from a small amplifier that holds a replica sink's drain at 2/15 of vref, and the PMOS cascode gate from a triode stack of mirror units at the mirror's density. The replica amplifier's own offset moves the sinks' Vds one for one, so its pair is 128 um2 in weak inversion.
 - **Reset loop at 59 degrees** with the 3 pF load once the cascodes were replica-biased. The load went to 5 pF, in five 1 pF MIM units (R3-9, none wider than 30 um).
-- **Reset take.** The CTIA in reset must take the skim current at a row change; the row asks for twice the 10 uA at 27 C. ctia_loop sweeps a current into int in reset and reads where int has moved 0.5 V: 20.5 uA at tt, a thin margin.
+- **Reset take.** The CTIA in reset must take the skim current at a row change; the row asks for twice the 10 uA at 27 C. ctia_loop sweeps a current into int in reset and reads where int has moved 0.5 V: 20.5 uA at tt, a thin margin. At ff, 5.5 V, 85 C with high resistors the reference current is 7% under typical and the take fell to 19.3 uA (make crossings), while the skim current at 85 C is still its 10 uA. In a folded cascode the take is the tail current: with int high the whole tail steers into one sink, and the output branch can sink the tail and no more. The tail went from 16 to 17 units (21.25 uA), 1.25 uA under the 22.5 uA sinks, so the cascodes stay on at full steering and the supply current does not change (the sinks set it): 21.3 uA at tt and 20.03 uA at that crossing (signoff sim crossings/crossings.toml ctia_loop --corner fast_res_high --samples 0, CTIA extracted), still thin.
 - **A PMOS margin read with the wrong sign.** ngspice gives a PMOS's vds and vdsat as negative numbers, so the first headroom figure was meaningless for the PMOS devices; the deck takes their magnitudes.
 - **Device probes void on the extracted CTIA.** Extraction renumbers the transistors and splits them into fingers, so the headroom deck's @m probes by schematic name found nothing. scripts/ctia_headroom.py now rebuilds the deck's device lists from each run's netlist, leaving out the reset switches, the triode stack and the layout's dummies, and fails if it cannot find them. An extracted finger may have drain and source swapped, so both margins take magnitudes.
 - **Layout.** The first runs of layout/ctia.tcl had shorts and DRC errors, each mended in the script until Magic and KLayout reported no DRC error and netgen matched the schematic. Magic extracts about 41 fF more on each MIM unit than the schematic's value.
@@ -66,6 +66,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **Readings lost after a transient.** A save list lasts for the whole ngspice session, so DC readings taken after an integration lost the ammeter. One save list at the session's start now names everything the trim bench reads.
 - **A failed operating point left the previous plot current**, and echo printed six digits. The trim bench destroys old plots before each analysis, prints with print, and counts a transient-op fallback as a failure.
 - **B floated at half of vref in the loop bench.** With the clamp open, B's 1 TOhm anchor lost to gmin and B sat at 0.75 V. The anchors are 1 GOhm, whose pole is under 200 Hz.
+- **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges still set the time step of the step and power decks: about 30 points a clock.
 
 ## Noise bench
 
