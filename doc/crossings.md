@@ -1,6 +1,6 @@
 # Crossings
 
-This file is written by scripts/crossings.py (`make crossings`), which runs each block's shortest bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, and every other cell from its schematic with its estimated wire loads. The crossings with res and cap against the process come from the extra corners of crossings/crossings.toml. Each bench prints every row that reads its figures, so a row that the configuration holds only at tt (step_typical, chain_current, ctia_supply_current, ctia_reset_take) or only at slow_cold (sf_gain_top) shows here as met or missed against a limit that does not apply at that crossing.
+This file is written by scripts/crossings.py (`make crossings`), which runs each block's shortest bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, and every other cell from its schematic with its estimated wire loads. The crossings with res and cap against the process come from the extra corners of crossings/crossings.toml. Each bench prints every row that reads its figures, so a row that the configuration holds only at tt (step_typical, chain_current, ctia_supply_current, ctia_reset_take) or only at slow_cold (sf_gain_top) shows here as met or missed against a limit that does not apply at that crossing. A bench's section names the day and the commit of its run where they were recorded; a + marks a working tree that differed from that commit.
 
 | crossing | corner and --at |
 |---|---|
@@ -93,29 +93,33 @@ This file is written by scripts/crossings.py (`make crossings`), which runs each
 
 ## ctia_loop (CTIA)
 
+Run 2026-12-23 at 933227a.
+
 | crossing | rows | figures |
 |---|---|---|
-| ss, 4.5 V, -20 C, res and cap high | ctia_phase_margin, met on the schematic: 81.5995 deg (at least 60) at slow_cold<br>ctia_reset_phase_margin, met on the schematic: 75.5612 deg (at least 60) at slow_cold<br>ctia_open_loop_gain, met on the schematic: 84.9988 dB (at least 80) at slow_cold<br>ctia_supply_current, met on the schematic: 33.9658 uA (at most 58) at slow_cold<br>ctia_reset_take, missed on the schematic: 12.2854 uA (at least 20) at slow_cold<br>signoff sim exited 1 | vb_at_voltage=2.1775, blind_current=5.2491e-05, blind_voltage=1, vb_v=2.1775, blind_current_ua=52.491, blind_voltage_v=1, dc_out_reset_v=1.5002, ugf=1.8049e+06..2.7228e+06, ph=-104.44..-98.4, pm_reset_deg=75.561, ugf_reset_mhz=2.7228, itake=1.2261e-05, reset_take_ua=12.285, dc_out_integrate_v=1.4999, pm_integrate_deg=81.6, ugf_integrate_mhz=1.8049, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=84.999, iddp=3.0796e-05, ibp=3.1694e-06, idd_ua=33.966 |
-| ss, 4.5 V, 85 C, res and cap high | ctia_phase_margin, met on the schematic: 80.933 deg (at least 60) at slow_cold temp=85.0<br>ctia_reset_phase_margin, met on the schematic: 72.9375 deg (at least 60) at slow_cold temp=85.0<br>ctia_open_loop_gain, met on the schematic: 84.121 dB (at least 80) at slow_cold temp=85.0<br>ctia_supply_current, met on the schematic: 55.6428 uA (at most 58) at slow_cold temp=85.0<br>ctia_reset_take, met on the schematic: 20.7273 uA (at least 20) at slow_cold temp=85.0 | vb_at_current=1.2656, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5003, ugf=2.3308e+06..3.478e+06, ph=-107.06..-99.067, pm_reset_deg=72.938, ugf_reset_mhz=3.478, itake=2.0708e-05, reset_take_ua=20.727, dc_out_integrate_v=1.5, pm_integrate_deg=80.933, ugf_integrate_mhz=2.3308, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=84.121, iddp=5.0452e-05, ibp=5.1909e-06, idd_ua=55.643 |
-| ff, 4.5 V, 85 C, res and cap low | ctia_phase_margin, met on the schematic: 78.9365 deg (at least 60) at fast_hot vdd=4.5<br>ctia_reset_phase_margin, met on the schematic: 68.0748 deg (at least 60) at fast_hot vdd=4.5<br>ctia_open_loop_gain, met on the schematic: 84.611 dB (at least 80) at fast_hot vdd=4.5<br>ctia_supply_current, missed on the schematic: 91.5408 uA (at most 58) at fast_hot vdd=4.5<br>ctia_reset_take, met on the schematic: 33.8062 uA (at least 20) at fast_hot vdd=4.5<br>signoff sim exited 1 | vb_at_current=1.2274, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2274, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5003, ugf=4.1327e+06..6.4133e+06, ph=-111.93..-101.06, pm_reset_deg=68.075, ugf_reset_mhz=6.4133, itake=3.3783e-05, reset_take_ua=33.806, dc_out_integrate_v=1.5008, pm_integrate_deg=78.936, ugf_integrate_mhz=4.1326, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=84.611, iddp=8.2989e-05, ibp=8.552e-06, idd_ua=91.541 |
-| ff, 5.5 V, -20 C, res and cap low | ctia_phase_margin, met on the schematic: 78.7898 deg (at least 60) at fast_hot temp=-20.0<br>ctia_reset_phase_margin, met on the schematic: 70.632 deg (at least 60) at fast_hot temp=-20.0<br>ctia_open_loop_gain, met on the schematic: 87.5475 dB (at least 80) at fast_hot temp=-20.0<br>ctia_supply_current, met on the schematic: 55.4267 uA (at most 58) at fast_hot temp=-20.0<br>ctia_reset_take, met on the schematic: 21.0295 uA (at least 20) at fast_hot temp=-20.0 | vb_at_voltage=2.1397, blind_current=5.2492e-05, blind_voltage=1, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5014, ugf=3.3408e+06..5.2548e+06, ph=-109.37..-101.21, pm_reset_deg=70.632, ugf_reset_mhz=5.2548, itake=2.0998e-05, reset_take_ua=21.029, dc_out_integrate_v=1.5012, pm_integrate_deg=78.79, ugf_integrate_mhz=3.3408, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=87.547, ugfb=4.8907e+05, phb=-83.713, pm_bias_deg=96.287, ugf_bias_khz=489.07, t0_bias_db=46.604, iddp=5.0306e-05, ibp=5.1208e-06, idd_ua=55.427 |
-| ss, 4.5 V, -20 C, res and cap low | ctia_phase_margin, met on the schematic: 79.979 deg (at least 60) at slow_res_low<br>ctia_reset_phase_margin, met on the schematic: 70.8664 deg (at least 60) at slow_res_low<br>ctia_open_loop_gain, met on the schematic: 86.606 dB (at least 80) at slow_res_low<br>ctia_bias_loop_margin, met on the schematic: 95.9458 deg (at least 60) at slow_res_low<br>ctia_supply_current, missed on the schematic: 60.8982 uA (at most 58) at slow_res_low<br>ctia_reset_take, met on the schematic: 22.5137 uA (at least 20) at slow_res_low<br>signoff sim exited 1 | vb_at_voltage=2.1775, blind_current=5.2491e-05, blind_voltage=1, vb_v=2.1775, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5002, ugf=3.4745e+06..5.4734e+06, ph=-109.13..-100.02, pm_reset_deg=70.866, ugf_reset_mhz=5.4734, itake=2.2481e-05, reset_take_ua=22.514, dc_out_integrate_v=1.5006, pm_integrate_deg=79.979, ugf_integrate_mhz=3.4745, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=86.606, ugfb=4.9788e+05, phb=-84.054, pm_bias_deg=95.946, ugf_bias_khz=497.88, t0_bias_db=46.705, iddp=5.5208e-05, ibp=5.6902e-06, idd_ua=60.898 |
-| ss, 4.5 V, 85 C, res and cap low | ctia_phase_margin, met on the schematic: 79.7709 deg (at least 60) at slow_res_low temp=85.0<br>ctia_reset_phase_margin, met on the schematic: 67.3604 deg (at least 60) at slow_res_low temp=85.0<br>ctia_open_loop_gain, met on the schematic: 84.5219 dB (at least 80) at slow_res_low temp=85.0<br>ctia_bias_loop_margin, met on the schematic: 95.4058 deg (at least 60) at slow_res_low temp=85.0<br>ctia_supply_current, missed on the schematic: 96.7167 uA (at most 58) at slow_res_low temp=85.0<br>ctia_reset_take, met on the schematic: 36.0034 uA (at least 20) at slow_res_low temp=85.0<br>signoff sim exited 1 | vb_at_current=1.2656, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5002, ugf=4.312e+06..6.6609e+06, ph=-112.64..-100.23, pm_reset_deg=67.36, ugf_reset_mhz=6.6609, itake=3.5977e-05, reset_take_ua=36.003, dc_out_integrate_v=1.5002, pm_integrate_deg=79.771, ugf_integrate_mhz=4.312, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=84.522, ugfb=5.133e+05, phb=-84.594, pm_bias_deg=95.406, ugf_bias_khz=513.3, t0_bias_db=45.016, iddp=8.7666e-05, ibp=9.0507e-06, idd_ua=96.717 |
-| ff, 5.5 V, -20 C, res and cap high | ctia_phase_margin, met on the schematic: 80.5566 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_reset_phase_margin, met on the schematic: 74.8386 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_open_loop_gain, met on the schematic: 85.986 dB (at least 80) at fast_res_high temp=-20.0<br>ctia_bias_loop_margin, met on the schematic: 94.7371 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_supply_current, met on the schematic: 31.1024 uA (at most 58) at fast_res_high temp=-20.0<br>ctia_reset_take, missed on the schematic: 11.7767 uA (at least 20) at fast_res_high temp=-20.0<br>signoff sim exited 1 | vb_at_voltage=2.1397, blind_current=5.2492e-05, blind_voltage=1, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5015, ugf=1.7589e+06..2.6458e+06, ph=-105.16..-99.443, pm_reset_deg=74.839, ugf_reset_mhz=2.6458, itake=1.1753e-05, reset_take_ua=11.777, dc_out_integrate_v=1.5018, pm_integrate_deg=80.557, ugf_integrate_mhz=1.7589, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=85.986, ugfb=2.7478e+05, phb=-85.263, pm_bias_deg=94.737, ugf_bias_khz=274.78, t0_bias_db=46.617, iddp=2.8235e-05, ibp=2.867e-06, idd_ua=31.102 |
-| ff, 5.5 V, 85 C, res and cap high | ctia_phase_margin, met on the schematic: 79.6029 deg (at least 60) at fast_res_high<br>ctia_reset_phase_margin, met on the schematic: 72.6999 deg (at least 60) at fast_res_high<br>ctia_open_loop_gain, met on the schematic: 85.2089 dB (at least 80) at fast_res_high<br>ctia_bias_loop_margin, met on the schematic: 94.4297 deg (at least 60) at fast_res_high<br>ctia_supply_current, met on the schematic: 50.5177 uA (at most 58) at fast_res_high<br>ctia_reset_take, missed on the schematic: 19.2712 uA (at least 20) at fast_res_high<br>signoff sim exited 1 | vb_at_current=1.2272, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2272, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5023, ugf=2.243e+06..3.3475e+06, ph=-107.3..-100.4, pm_reset_deg=72.7, ugf_reset_mhz=3.3475, itake=1.9254e-05, reset_take_ua=19.271, dc_out_integrate_v=1.5018, pm_integrate_deg=79.603, ugf_integrate_mhz=2.243, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=85.209, ugfb=2.9702e+05, phb=-85.57, pm_bias_deg=94.43, ugf_bias_khz=297.02, t0_bias_db=45.898, iddp=4.5868e-05, ibp=4.65e-06, idd_ua=50.518 |
+| ss, 4.5 V, -20 C, res and cap high | ctia_phase_margin, met on the schematic: 80.9031 deg (at least 60) at slow_cold<br>ctia_reset_phase_margin, met on the schematic: 74.3409 deg (at least 60) at slow_cold<br>ctia_open_loop_gain, met on the schematic: 85.7863 dB (at least 80) at slow_cold<br>ctia_bias_loop_margin, met on the schematic: 94.629 deg (at least 60) at slow_cold<br>ctia_supply_current, met on the schematic: 33.9771 uA (at most 58) at slow_cold<br>ctia_reset_take, missed on the schematic: 13.0363 uA (at least 20) at slow_cold<br>ctia_reset_take_hot, met on the schematic: 21.9582 uA (at least 20) at slow_cold temp=85<br>signoff sim exited 1 | vb_at_voltage=2.1775, blind_current=5.2491e-05, blind_voltage=1, vb_v=2.1775, blind_current_ua=52.491, blind_voltage_v=1, dc_out_reset_v=1.5002, ugf=1.904e+06..2.8724e+06, ph=-105.66..-99.097, pm_reset_deg=74.341, ugf_reset_mhz=2.8724, itake=1.3011e-05, reset_take_ua=13.036, dc_out_integrate_v=1.5003, pm_integrate_deg=80.903, ugf_integrate_mhz=1.904, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=85.786, ugfb=2.7891e+05, phb=-85.371, pm_bias_deg=94.629, ugf_bias_khz=278.91, t0_bias_db=46.753, iddp=3.0808e-05, ibp=3.1694e-06, idd_ua=33.977 |
+| ss, 4.5 V, 85 C, res and cap high | ctia_phase_margin, met on the schematic: 80.248 deg (at least 60) at slow_cold temp=85.0<br>ctia_reset_phase_margin, met on the schematic: 71.63 deg (at least 60) at slow_cold temp=85.0<br>ctia_open_loop_gain, met on the schematic: 84.8856 dB (at least 80) at slow_cold temp=85.0<br>ctia_bias_loop_margin, met on the schematic: 94.1794 deg (at least 60) at slow_cold temp=85.0<br>ctia_supply_current, met on the schematic: 55.6752 uA (at most 58) at slow_cold temp=85.0<br>ctia_reset_take, met on the schematic: 21.9582 uA (at least 20) at slow_cold temp=85.0<br>ctia_reset_take_hot, met on the schematic: 21.9582 uA (at least 20) at slow_cold temp=85.0 | vb_at_current=1.2656, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5003, ugf=2.4539e+06..3.6598e+06, ph=-108.37..-99.752, pm_reset_deg=71.63, ugf_reset_mhz=3.6598, itake=2.1939e-05, reset_take_ua=21.958, dc_out_integrate_v=1.5006, pm_integrate_deg=80.248, ugf_integrate_mhz=2.4539, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=84.886, ugfb=3.0609e+05, phb=-85.821, pm_bias_deg=94.179, ugf_bias_khz=306.09, t0_bias_db=46.111, iddp=5.0484e-05, ibp=5.1909e-06, idd_ua=55.675 |
+| ff, 4.5 V, 85 C, res and cap low | ctia_phase_margin, met on the schematic: 78.245 deg (at least 60) at fast_hot vdd=4.5<br>ctia_reset_phase_margin, met on the schematic: 66.5719 deg (at least 60) at fast_hot vdd=4.5<br>ctia_open_loop_gain, met on the schematic: 85.415 dB (at least 80) at fast_hot vdd=4.5<br>ctia_bias_loop_margin, met on the schematic: 96.0925 deg (at least 60) at fast_hot vdd=4.5<br>ctia_supply_current, missed on the schematic: 91.6022 uA (at most 58) at fast_hot vdd=4.5<br>ctia_reset_take, met on the schematic: 35.8053 uA (at least 20) at fast_hot vdd=4.5<br>ctia_reset_take_hot, met on the schematic: 35.8053 uA (at least 20) at fast_hot temp=85 vdd=4.5<br>signoff sim exited 1 | vb_at_current=1.2274, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2274, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5003, ugf=4.3376e+06..6.7204e+06, ph=-113.43..-101.75, pm_reset_deg=66.572, ugf_reset_mhz=6.7204, itake=3.5782e-05, reset_take_ua=35.805, dc_out_integrate_v=1.5006, pm_integrate_deg=78.245, ugf_integrate_mhz=4.3376, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=85.415, ugfb=5.0999e+05, phb=-83.908, pm_bias_deg=96.093, ugf_bias_khz=509.99, t0_bias_db=44.913, iddp=8.305e-05, ibp=8.552e-06, idd_ua=91.602 |
+| ff, 5.5 V, -20 C, res and cap low | ctia_phase_margin, met on the schematic: 77.9154 deg (at least 60) at fast_hot temp=-20.0<br>ctia_reset_phase_margin, met on the schematic: 69.0519 deg (at least 60) at fast_hot temp=-20.0<br>ctia_open_loop_gain, met on the schematic: 88.3367 dB (at least 80) at fast_hot temp=-20.0<br>ctia_bias_loop_margin, met on the schematic: 96.3695 deg (at least 60) at fast_hot temp=-20.0<br>ctia_supply_current, met on the schematic: 55.4341 uA (at most 58) at fast_hot temp=-20.0<br>ctia_reset_take, met on the schematic: 22.0336 uA (at least 20) at fast_hot temp=-20.0<br>ctia_reset_take_hot, met on the schematic: 22.0336 uA (at least 20) at fast_hot temp=-20.0 | vb_at_voltage=2.1397, blind_current=5.2492e-05, blind_voltage=1, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5013, ugf=3.5133e+06..5.5243e+06, ph=-110.95..-102.08, pm_reset_deg=69.052, ugf_reset_mhz=5.5243, itake=2.2002e-05, reset_take_ua=22.034, dc_out_integrate_v=1.5016, pm_integrate_deg=77.915, ugf_integrate_mhz=3.5133, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=88.337, ugfb=4.8969e+05, phb=-83.631, pm_bias_deg=96.37, ugf_bias_khz=489.69, t0_bias_db=46.604, iddp=5.0313e-05, ibp=5.1208e-06, idd_ua=55.434 |
+| ss, 4.5 V, -20 C, res and cap low | ctia_phase_margin, met on the schematic: 79.2655 deg (at least 60) at slow_res_low<br>ctia_reset_phase_margin, met on the schematic: 69.4344 deg (at least 60) at slow_res_low<br>ctia_open_loop_gain, met on the schematic: 87.3574 dB (at least 80) at slow_res_low<br>ctia_bias_loop_margin, met on the schematic: 96.0595 deg (at least 60) at slow_res_low<br>ctia_supply_current, missed on the schematic: 60.9206 uA (at most 58) at slow_res_low<br>ctia_reset_take, met on the schematic: 23.7779 uA (at least 20) at slow_res_low<br>ctia_reset_take_hot, met on the schematic: 38.0394 uA (at least 20) at slow_res_low temp=85<br>signoff sim exited 1 | vb_at_voltage=2.1775, blind_current=5.2491e-05, blind_voltage=1, vb_v=2.1775, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5001, ugf=3.6522e+06..5.7502e+06, ph=-110.57..-100.73, pm_reset_deg=69.434, ugf_reset_mhz=5.7502, itake=2.3745e-05, reset_take_ua=23.778, dc_out_integrate_v=1.5003, pm_integrate_deg=79.266, ugf_integrate_mhz=3.6522, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=87.357, ugfb=4.9839e+05, phb=-83.94, pm_bias_deg=96.059, ugf_bias_khz=498.39, t0_bias_db=46.705, iddp=5.523e-05, ibp=5.6902e-06, idd_ua=60.921 |
+| ss, 4.5 V, 85 C, res and cap low | ctia_phase_margin, met on the schematic: 79.1133 deg (at least 60) at slow_res_low temp=85.0<br>ctia_reset_phase_margin, met on the schematic: 65.8572 deg (at least 60) at slow_res_low temp=85.0<br>ctia_open_loop_gain, met on the schematic: 85.2831 dB (at least 80) at slow_res_low temp=85.0<br>ctia_bias_loop_margin, met on the schematic: 95.509 deg (at least 60) at slow_res_low temp=85.0<br>ctia_supply_current, missed on the schematic: 96.7842 uA (at most 58) at slow_res_low temp=85.0<br>ctia_reset_take, met on the schematic: 38.0394 uA (at least 20) at slow_res_low temp=85.0<br>ctia_reset_take_hot, met on the schematic: 38.0394 uA (at least 20) at slow_res_low temp=85.0<br>signoff sim exited 1 | vb_at_current=1.2656, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5002, ugf=4.5274e+06..6.9728e+06, ph=-114.14..-100.89, pm_reset_deg=65.857, ugf_reset_mhz=6.9728, itake=3.8013e-05, reset_take_ua=38.039, dc_out_integrate_v=1.5002, pm_integrate_deg=79.113, ugf_integrate_mhz=4.5274, cfb_pf=3.32, cfb_integrate_pf=3.32, a0_db=85.283, ugfb=5.138e+05, phb=-84.491, pm_bias_deg=95.509, ugf_bias_khz=513.8, t0_bias_db=45.016, iddp=8.7733e-05, ibp=9.0507e-06, idd_ua=96.784 |
+| ff, 5.5 V, -20 C, res and cap high | ctia_phase_margin, met on the schematic: 79.7074 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_reset_phase_margin, met on the schematic: 73.4491 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_open_loop_gain, met on the schematic: 86.8065 dB (at least 80) at fast_res_high temp=-20.0<br>ctia_bias_loop_margin, met on the schematic: 94.8066 deg (at least 60) at fast_res_high temp=-20.0<br>ctia_supply_current, met on the schematic: 31.1047 uA (at most 58) at fast_res_high temp=-20.0<br>ctia_reset_take, missed on the schematic: 12.2871 uA (at least 20) at fast_res_high temp=-20.0<br>ctia_reset_take_hot, missed on the schematic: 12.2871 uA (at least 20) at fast_res_high temp=-20.0<br>signoff sim exited 1 | vb_at_voltage=2.1397, blind_current=5.2492e-05, blind_voltage=1, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, dc_out_reset_v=1.5013, ugf=1.8563e+06..2.7921e+06, ph=-106.55..-100.29, pm_reset_deg=73.449, ugf_reset_mhz=2.7921, itake=1.2263e-05, reset_take_ua=12.287, dc_out_integrate_v=1.5012, pm_integrate_deg=79.707, ugf_integrate_mhz=1.8563, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=86.806, ugfb=2.7517e+05, phb=-85.193, pm_bias_deg=94.807, ugf_bias_khz=275.17, t0_bias_db=46.617, iddp=2.8238e-05, ibp=2.867e-06, idd_ua=31.105 |
+| ff, 5.5 V, 85 C, res and cap high | ctia_phase_margin, met on the schematic: 78.7579 deg (at least 60) at fast_res_high<br>ctia_reset_phase_margin, met on the schematic: 71.2468 deg (at least 60) at fast_res_high<br>ctia_open_loop_gain, met on the schematic: 86.0153 dB (at least 80) at fast_res_high<br>ctia_bias_loop_margin, met on the schematic: 94.497 deg (at least 60) at fast_res_high<br>ctia_supply_current, met on the schematic: 50.531 uA (at most 58) at fast_res_high<br>ctia_reset_take, met on the schematic: 20.0304 uA (at least 20) at fast_res_high<br>ctia_reset_take_hot, met on the schematic: 20.0304 uA (at least 20) at fast_res_high temp=85 | vb_at_current=1.2272, blind_current=0.00016, blind_voltage=0.37827, vb_v=1.2272, blind_current_ua=160, blind_voltage_v=0.37827, dc_out_reset_v=1.5021, ugf=2.3625e+06..3.5258e+06, ph=-108.75..-101.24, pm_reset_deg=71.247, ugf_reset_mhz=3.5258, itake=2.0014e-05, reset_take_ua=20.03, dc_out_integrate_v=1.5024, pm_integrate_deg=78.758, ugf_integrate_mhz=2.3625, cfb_pf=4.1881, cfb_integrate_pf=4.1881, a0_db=86.015, ugfb=2.9739e+05, phb=-85.503, pm_bias_deg=94.497, ugf_bias_khz=297.39, t0_bias_db=45.898, iddp=4.5881e-05, ibp=4.65e-06, idd_ua=50.531 |
 
 ## ctia_headroom (CTIA headroom)
 
+Run 2026-12-23 at 933227a.
+
 | crossing | rows | figures |
 |---|---|---|
-| ss, 4.5 V, -20 C, res and cap high | ctia_headroom, met on the schematic: 0.147247 V (at least 0.1) at slow_cold<br>ctia_headroom_low_supply, met on the schematic: 0.147247 V (at least 0.1) at slow_cold vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.147247 V (at least 0.1) at slow_cold temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.13248 V (at least 0.1) at slow_cold temp=85 | devices_checked=153, vb_v=2.1775, blind_current_ua=52.491, blind_voltage_v=1, margin_reset_v=0.14731, margin_mid_v=0.14731, margin_low_v=0.14737, margin_high_v=0.14725, margin_v=0.14725, margin_reach_v=0.14242 |
-| ss, 4.5 V, 85 C, res and cap high | ctia_headroom, met on the schematic: 0.13248 V (at least 0.1) at slow_cold temp=85.0<br>ctia_headroom_low_supply, met on the schematic: 0.13248 V (at least 0.1) at slow_cold temp=85.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.13248 V (at least 0.1) at slow_cold temp=85.0<br>ctia_headroom_slow_hot, met on the schematic: 0.13248 V (at least 0.1) at slow_cold temp=85.0 | devices_checked=153, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.13341, margin_mid_v=0.13341, margin_low_v=0.13248, margin_high_v=0.13341, margin_v=0.13248, margin_reach_v=0.13341 |
-| ff, 4.5 V, 85 C, res and cap low | ctia_headroom, met on the schematic: 0.122405 V (at least 0.1) at fast_hot vdd=4.5<br>ctia_headroom_low_supply, met on the schematic: 0.122405 V (at least 0.1) at fast_hot vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.150327 V (at least 0.1) at fast_hot temp=-20 vdd=4.5<br>ctia_headroom_slow_hot, met on the schematic: 0.122405 V (at least 0.1) at fast_hot temp=85 vdd=4.5 | devices_checked=153, vb_v=1.2274, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.12368, margin_mid_v=0.12368, margin_low_v=0.1224, margin_high_v=0.12368, margin_v=0.1224, margin_reach_v=0.071768 |
-| ff, 5.5 V, -20 C, res and cap low | ctia_headroom, met on the schematic: 0.151062 V (at least 0.1) at fast_hot temp=-20.0<br>ctia_headroom_low_supply, met on the schematic: 0.150327 V (at least 0.1) at fast_hot temp=-20.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.151062 V (at least 0.1) at fast_hot temp=-20.0<br>ctia_headroom_slow_hot, met on the schematic: 0.151062 V (at least 0.1) at fast_hot temp=-20.0 | devices_checked=153, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.15165, margin_mid_v=0.15165, margin_low_v=0.15106, margin_high_v=0.15165, margin_v=0.15106, margin_reach_v=0.15165 |
-| ss, 4.5 V, -20 C, res and cap low | ctia_headroom, met on the schematic: 0.148671 V (at least 0.1) at slow_res_low<br>ctia_headroom_low_supply, met on the schematic: 0.148671 V (at least 0.1) at slow_res_low vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.148671 V (at least 0.1) at slow_res_low temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.120233 V (at least 0.1) at slow_res_low temp=85 | devices_checked=153, vb_v=2.1775, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.14986, margin_mid_v=0.14986, margin_low_v=0.14867, margin_high_v=0.14986, margin_v=0.14867, margin_reach_v=0.14986 |
-| ss, 4.5 V, 85 C, res and cap low | ctia_headroom, met on the schematic: 0.120233 V (at least 0.1) at slow_res_low temp=85.0<br>ctia_headroom_low_supply, met on the schematic: 0.120233 V (at least 0.1) at slow_res_low temp=85.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.120233 V (at least 0.1) at slow_res_low temp=85.0<br>ctia_headroom_slow_hot, met on the schematic: 0.120233 V (at least 0.1) at slow_res_low temp=85.0 | devices_checked=153, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.12169, margin_mid_v=0.12169, margin_low_v=0.12023, margin_high_v=0.12169, margin_v=0.12023, margin_reach_v=0.052271 |
-| ff, 5.5 V, -20 C, res and cap high | ctia_headroom, met on the schematic: 0.150532 V (at least 0.1) at fast_res_high temp=-20.0<br>ctia_headroom_low_supply, met on the schematic: 0.143342 V (at least 0.1) at fast_res_high temp=-20.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.150532 V (at least 0.1) at fast_res_high temp=-20.0<br>ctia_headroom_slow_hot, met on the schematic: 0.150532 V (at least 0.1) at fast_res_high temp=-20.0 | devices_checked=153, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.15059, margin_mid_v=0.15059, margin_low_v=0.15065, margin_high_v=0.15053, margin_v=0.15053, margin_reach_v=0.14263 |
-| ff, 5.5 V, 85 C, res and cap high | ctia_headroom, met on the schematic: 0.134002 V (at least 0.1) at fast_res_high<br>ctia_headroom_low_supply, met on the schematic: 0.13465 V (at least 0.1) at fast_res_high vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.150532 V (at least 0.1) at fast_res_high temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.134002 V (at least 0.1) at fast_res_high temp=85 | devices_checked=153, vb_v=1.2272, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.1358, margin_mid_v=0.1358, margin_low_v=0.134, margin_high_v=0.1358, margin_v=0.134, margin_reach_v=0.1358 |
+| ss, 4.5 V, -20 C, res and cap high | ctia_headroom, met on the schematic: 0.151767 V (at least 0.1) at slow_cold<br>ctia_headroom_low_supply, met on the schematic: 0.151767 V (at least 0.1) at slow_cold vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.151767 V (at least 0.1) at slow_cold temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.130774 V (at least 0.1) at slow_cold temp=85 | devices_checked=154, vb_v=2.1775, blind_current_ua=52.491, blind_voltage_v=1, margin_reset_v=0.15183, margin_mid_v=0.15183, margin_low_v=0.15189, margin_high_v=0.15177, margin_v=0.15177, margin_reach_v=0.14689 |
+| ss, 4.5 V, 85 C, res and cap high | ctia_headroom, met on the schematic: 0.130774 V (at least 0.1) at slow_cold temp=85.0<br>ctia_headroom_low_supply, met on the schematic: 0.130774 V (at least 0.1) at slow_cold temp=85.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.130774 V (at least 0.1) at slow_cold temp=85.0<br>ctia_headroom_slow_hot, met on the schematic: 0.130774 V (at least 0.1) at slow_cold temp=85.0 | devices_checked=154, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.13341, margin_mid_v=0.13341, margin_low_v=0.13077, margin_high_v=0.13341, margin_v=0.13077, margin_reach_v=0.13341 |
+| ff, 4.5 V, 85 C, res and cap low | ctia_headroom, met on the schematic: 0.121306 V (at least 0.1) at fast_hot vdd=4.5<br>ctia_headroom_low_supply, met on the schematic: 0.121306 V (at least 0.1) at fast_hot vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.150825 V (at least 0.1) at fast_hot temp=-20 vdd=4.5<br>ctia_headroom_slow_hot, met on the schematic: 0.121306 V (at least 0.1) at fast_hot temp=85 vdd=4.5 | devices_checked=154, vb_v=1.2274, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.12368, margin_mid_v=0.12368, margin_low_v=0.12131, margin_high_v=0.12368, margin_v=0.12131, margin_reach_v=0.068455 |
+| ff, 5.5 V, -20 C, res and cap low | ctia_headroom, met on the schematic: 0.149707 V (at least 0.1) at fast_hot temp=-20.0<br>ctia_headroom_low_supply, met on the schematic: 0.150825 V (at least 0.1) at fast_hot temp=-20.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.149707 V (at least 0.1) at fast_hot temp=-20.0<br>ctia_headroom_slow_hot, met on the schematic: 0.149707 V (at least 0.1) at fast_hot temp=-20.0 | devices_checked=154, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.15165, margin_mid_v=0.15165, margin_low_v=0.14971, margin_high_v=0.15165, margin_v=0.14971, margin_reach_v=0.15165 |
+| ss, 4.5 V, -20 C, res and cap low | ctia_headroom, met on the schematic: 0.148561 V (at least 0.1) at slow_res_low<br>ctia_headroom_low_supply, met on the schematic: 0.148561 V (at least 0.1) at slow_res_low vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.148561 V (at least 0.1) at slow_res_low temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.119486 V (at least 0.1) at slow_res_low temp=85 | devices_checked=154, vb_v=2.1775, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.14986, margin_mid_v=0.14986, margin_low_v=0.14856, margin_high_v=0.14986, margin_v=0.14856, margin_reach_v=0.14986 |
+| ss, 4.5 V, 85 C, res and cap low | ctia_headroom, met on the schematic: 0.119486 V (at least 0.1) at slow_res_low temp=85.0<br>ctia_headroom_low_supply, met on the schematic: 0.119486 V (at least 0.1) at slow_res_low temp=85.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.119486 V (at least 0.1) at slow_res_low temp=85.0<br>ctia_headroom_slow_hot, met on the schematic: 0.119486 V (at least 0.1) at slow_res_low temp=85.0 | devices_checked=154, vb_v=1.2656, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.12169, margin_mid_v=0.12169, margin_low_v=0.11949, margin_high_v=0.12169, margin_v=0.11949, margin_reach_v=0.048957 |
+| ff, 5.5 V, -20 C, res and cap high | ctia_headroom, met on the schematic: 0.155305 V (at least 0.1) at fast_res_high temp=-20.0<br>ctia_headroom_low_supply, met on the schematic: 0.147689 V (at least 0.1) at fast_res_high temp=-20.0 vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.155305 V (at least 0.1) at fast_res_high temp=-20.0<br>ctia_headroom_slow_hot, met on the schematic: 0.155305 V (at least 0.1) at fast_res_high temp=-20.0 | devices_checked=154, vb_v=2.1397, blind_current_ua=52.492, blind_voltage_v=1, margin_reset_v=0.15537, margin_mid_v=0.15537, margin_low_v=0.15542, margin_high_v=0.1553, margin_v=0.1553, margin_reach_v=0.14927 |
+| ff, 5.5 V, 85 C, res and cap high | ctia_headroom, met on the schematic: 0.132941 V (at least 0.1) at fast_res_high<br>ctia_headroom_low_supply, met on the schematic: 0.133042 V (at least 0.1) at fast_res_high vdd=4.5<br>ctia_headroom_fast_cold, met on the schematic: 0.155305 V (at least 0.1) at fast_res_high temp=-20<br>ctia_headroom_slow_hot, met on the schematic: 0.132941 V (at least 0.1) at fast_res_high temp=85 | devices_checked=154, vb_v=1.2272, blind_current_ua=160, blind_voltage_v=0.37827, margin_reset_v=0.1358, margin_mid_v=0.1358, margin_low_v=0.13294, margin_high_v=0.1358, margin_v=0.13294, margin_reach_v=0.1358 |
 
 ## cds_loop (CDS amplifier)
 
