@@ -37,7 +37,8 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$
 signoff: rtl layout
 	$(MAKE) -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
 
-signoff-%:
+# a static pattern: make looks up no implicit rule for a phony target
+$(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml
 
 # THREE ROWS AT TYPICAL

@@ -226,5 +226,8 @@ and passives; doc/crossings.md holds every figure with its command. Two cases mi
   the configuration reaches.
 
 The step, the skim offset, the linear swing, the loops and the start-up met their rows at every
-crossing. Rows that the configuration holds only at tt (step_typical, chain_current,
+crossing. After the tail change the CTIA's loop and headroom benches were run again at every crossing
+(their sections of doc/crossings.md name that run); the other benches' sections are from the run
+before it, with the 16-unit tail. At the cold crossings the take is 12 to 13 uA with high resistors,
+against a skim current of about 3.3 uA at -20 C. Rows that the configuration holds only at tt (step_typical, chain_current,
 ctia_supply_current, ctia_reset_take) print against limits that do not apply at a crossing.

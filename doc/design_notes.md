@@ -80,3 +80,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 ## Trim constants
 
 - **dark_spread missed by 25 to 61 mV after the follower change.** The six-unit follower moved the chain's pedestal, and trim/constants.toml still held the pedestal of the ten-unit one. The constants were measured again with make trim-constants.
+
+## Build
+
+- **make signoff signed nothing off.** With the configurations run side by side as phony targets of a pattern rule, make looked up no rule for them, printed "Nothing to be done" and CI exited 0 without a sign-off. They now come from a static pattern rule, which make applies to phony targets.
