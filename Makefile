@@ -29,17 +29,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-# The configurations run side by side, so one's short benches fill the cores while the other's long
-# ones finish; make -O prints each one's report whole.
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
-.PHONY: $(SIGNOFF_RUNS)
-
 signoff: rtl layout
-	$(MAKE) -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
-
-# a static pattern: make looks up no implicit rule for a phony target
-$(SIGNOFF_RUNS): signoff-%:
-	signoff run signoff/$*.toml
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # THREE ROWS AT TYPICAL
 plot: rtl

@@ -83,4 +83,4 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 
 ## Build
 
-- **make signoff signed nothing off.** With the configurations run side by side as phony targets of a pattern rule, make looked up no rule for them, printed "Nothing to be done" and CI exited 0 without a sign-off. They now come from a static pattern rule, which make applies to phony targets.
+- **Configurations side by side timed out.** Running signoff/column.toml and signoff/core.toml at once put 16 simulations on 8 cores, and the core's noise runs passed signoff's 30-minute limit for one run (killed at 1809 s; the first form of that change, a pattern rule on phony targets, had signed nothing off and exited 0). The configurations run one after the other again.
