@@ -22,31 +22,30 @@ This is the readout of one column of an uncooled microbolometer imager, on SKY13
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` on the working tree before the CI run (SIGNOFF OPEN, every open item on signoff/pending), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CTIA and the CDS capacitor are simulated from their drawn layouts, extracted (capacitance only); every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
+Every figure below comes from the clean-clone CI run of commit fcae5e1 (.ci/run, `signoff run signoff/column.toml`, SIGNOFF OPEN with every failure on signoff/pending), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CTIA and the CDS capacitor are simulated from their drawn layouts, extracted (capacitance only); every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
 | readout noise (estimate from .noise) | at most 1.0 mV rms | 0.37 to 0.80 mV | fast_hot | schematic, CTIA and cds_cap extracted |
 | readout noise, stretch | at most 0.7 mV rms | 0.80 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
-| 15 nA step at typical | 225.04 to 238.96 mV | 231.07 mV | tt | schematic, CTIA and cds_cap extracted |
-| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.49% to -0.38% | slow_cold | schematic, CTIA and cds_cap extracted |
+| 15 nA step at typical | 225.04 to 238.96 mV | 230.90 mV | tt | schematic, CTIA and cds_cap extracted |
+| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.56% to -0.47% | slow_cold | schematic, CTIA and cds_cap extracted |
 | linear swing, 4.5 V and -20 C | at least 2.2 V | 2.98 to 3.07 V | fast_hot process | schematic, CTIA and cds_cap extracted |
-| trimmed dark level, 30 samples | within 30 mV | -19.9 to +19.4 mV | tt | schematic, CTIA and cds_cap extracted |
+| trimmed dark level, 30 samples | within 30 mV | -17.6 to +21.9 mV | tt | schematic, CTIA and cds_cap extracted |
+| trimmed dark level, stretch | within 20 mV | two samples outside, missed | tt | schematic, CTIA and cds_cap extracted |
 | trim range below and above mid code at 10 uA | at least 150 nA each | 159.5 and 157.1 nA | fast_hot | schematic |
-| CTIA phase margin, integrating and in reset | at least 60 degrees | 78.0 and 67.5 degrees | fast_hot | extracted |
-| CDS amplifier phase margin | at least 60 degrees | 79.0 degrees | fast_hot | schematic, cds_cap extracted |
-| bias start-up, settled to 1% of the live DC state | at most 100 us | 23.5 us | slow_cold | schematic, CTIA loads extracted |
-| column power at typical, vdd and vdig | at most 0.6 mW | 0.449 mW | tt | schematic, CTIA and cds_cap extracted |
+| CTIA phase margin, integrating and in reset | at least 60 degrees | 77.3 and 65.9 degrees | fast_hot | extracted |
+| CDS amplifier phase margin | at least 60 degrees | 78.9 degrees | fast_hot | schematic, cds_cap extracted |
+| bias start-up, settled to 1% of the live DC state | at most 100 us | 23.3 us | slow_cold | schematic, CTIA loads extracted |
+| column power at typical, vdd and vdig | at most 0.6 mW | 0.450 mW | tt | schematic, CTIA and cds_cap extracted |
 
-The column power counts the trim DAC, which now runs from vdd; only the replica branch and the skim output stay on vskim (vskim_other, 7e-8 nA). It is 0.25, 0.45 and 0.85 mW at slow_cold, tt and fast_hot, because the bias reference spreads from -37% to +72%.
+The column power counts the trim DAC, which runs from vdd; only the replica branch and the skim output stay on vskim (vskim_other, 7e-8 nA). It is 0.25, 0.45 and 0.85 mW at slow_cold, tt and fast_hot, because the bias reference spreads from -37% to +72%. The untrimmed dark level, from an integration at code 64 in each sample, spans -143 to +107 mV.
 
-The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.0 dB at worst), its least Vds - Vdsat over every OTA device (0.122 V at fast_hot, 0.122 V at 4.5 V, 0.151 V at -20 C on fast devices, 0.132 V at 85 C on slow ones), its cascode bias loop (94.5 degrees), its supply current (53.8 uA) and the current it takes in reset (20.05 uA against 20, a thin margin); the skim's offset at code 64 (-6.3 to -1.5 nA, and within 6.3 nA at four crossings), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.7 us at slow_cold, 23.6 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.65%) and at ss, 4.5 V, 85 C (-0.47%); the linear swing at 4.5 V and 85 C (2.73 V); the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.06 to 3.36%, and 0.48 to 0.67% over 10 samples), the clamp pedestal (-1.16 to -0.92 mV), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier's phase margin (79.5 degrees) and the bias start-up over 30 samples (20.6 us at worst); the follower gain at 4.5 V and the CDS chain's current (26.5 uA).
+The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.8 dB at worst), its least Vds - Vdsat over every OTA device (0.120 V at fast_hot, 0.121 V at 4.5 V, 0.150 V at -20 C on fast devices, 0.131 V at 85 C on slow ones), its cascode bias loop (94.6 degrees), its supply current (53.8 uA) and the current it takes in reset (21.3 uA at tt and 22.0 uA at 85 C on slow devices with high resistors, against 20); the skim's offset at code 64 (-6.3 to -1.5 nA, and within 6.3 nA at four crossings), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.9 us at slow_cold, 23.8 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.72%), at ss, 4.5 V, 85 C (-0.53%) and at ss, 4.5 V, 27 C (-0.42%); the linear swing at 4.5 V and 85 C (2.73 V); the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.07 to 2.85%, and 0.33 to 0.59% over 10 samples), the clamp pedestal (-1.16 mV at worst), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier's phase margin (79.5 degrees) and the bias start-up over 30 samples (20.4 us at worst); the follower gain at 4.5 V (0.9941) and with the pin at 4.2 V (0.9935, and 0.9906 on ff at 4.5 V and 85 C) and the CDS chain's current (26.6 uA).
 
-After that run the follower's current source was widened for its gain near the top of its range at 4.5 V and 85 C, which the crossings found short (doc/design_review.rst, Crossings). `signoff sim signoff/column.toml cds_loop` then gave a follower gain of 0.9941 and 0.9944 at 4.5 V at slow_cold and fast_hot and 0.9906 with the pin at 4.2 V on ff at 4.5 V and 85 C (sf_gain_top_hot), on the schematic, and an unchanged readout noise of 0.797 mV at fast_hot.
+The CTIA's tail has 17 units (21.25 uA) since the crossings found its reset take at 19.3 uA on ff, 5.5 V, 85 C with high resistors; it is 20.03 uA there now (doc/crossings.md), a thin margin. The whole-column decks run on KLU, keep the analog trtol with the logic's XSPICE instances, and step at up to one clock where the logic is absent (doc/design_notes.md); the step at tt moved by 0.001 mV with that change.
 
-The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS on the working tree) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 78.0 and 67.5 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet: the Python model, the logic's bench, reset test and flow, their faults and the trim drift run.
-
-The clean-clone CI run of this state (.ci/run, exit 0 in 47 min 40 s on 8 cores, over the 30-minute budget) ended SIGNOFF OPEN for the column, with every failure on signoff/pending, and SIGNOFF PASS for the core. With the widened follower it gave a trimmed dark level of -18.6 to +20.8 mV over the 30 samples (the 20 mV stretch missed by one sample), a step of 230.91 mV at tt and a column power of 0.450 mW.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 77.3 and 65.9 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run) and the CI time, which is over its 30-minute budget.
 
 ## Use
 
