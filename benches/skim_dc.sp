@@ -27,7 +27,10 @@ vsel_off sel_off 0 0
 xinj int_pixel col vb sel0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + sel_off sel_off sel_off sel_off sel_off bolo0 bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10
 + bolo11 bolo12 bolo13 bolo14 bolo15 0 injection
-xarray bolo0 bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11 bolo12 bolo13 bolo14 bolo15 0
+* Pixel 0 has a series resistor, 1 mOhm at the operating point, for the resistance range below.
+rpix_series bolo0 bolo0_r 1m
+XB0 bolo0_r 0 pixel_bolometer
+xarray nc0 bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11 bolo12 bolo13 bolo14 bolo15 0
 + pixel_array
 vpixel int int_pixel 0
 
@@ -78,6 +81,7 @@ echo "ipix_ua = $&ipix_ua"
 echo "skim_ua = $&skim_ua"
 echo "col_v = $&col_v"
 echo "replica_col_v = $&replica_col_v"
+set net_base = "$&net_na"
 
 * DRAINS AND VSD
 * The replica PMOS drain is the copies' drain, the skim output's drain is int. Unit 0 stands for the
@@ -144,5 +148,46 @@ echo "replica_ua = $&replica_ua"
 echo "output_ratio = $&output_ratio"
 echo "vskim_other_na = $&vskim_other_na"
 echo "skim_vdd_ua = $&skim_vdd_ua"
+* PIXEL-TO-REPLICA RANGE
+* B ends a row at vref less the net current over Tint/Cint (58 us, 3.75 pF), so the dark level at code
+* 64 sits near 1.0 V on B. A pixel bolometer 1% above its share of the blind ones takes net current
+* into int; the resistance differences below take B to the ends of its 0.4 to 2.9 V swing. The ops
+* below come after the transient, so they save every vector again and carry the code-64 figure across
+* plots as a string.
+save all
+let tint_over_cint = 58u / 3.75p
+let net_na = $net_base
+let b_dark_v = 1.5 - net_na * 1e-9 * tint_over_cint
+set b_dark = "$&b_dark_v"
+op
+let series_ohms = 0.01 * v(bolo0_r) / i(vpixel)
+set series = "$&series_ohms"
+alter rpix_series = $series
+op
+let net_up_na = (i(vskimmeter) + i(vplace) - i(vpixel)) * 1e9
+alter rpix_series = 1m
+let net_per_pct_na = net_up_na - $net_base
+let tint_over_cint = 58u / 3.75p
+let b_dark_v = $b_dark
+let pixel_low_pct = -(2.9 - b_dark_v) / tint_over_cint * 1e9 / net_per_pct_na
+let pixel_high_pct = (b_dark_v - 0.4) / tint_over_cint * 1e9 / net_per_pct_na
+echo "b_dark_v = $&b_dark_v"
+echo "net_per_pct_na = $&net_per_pct_na"
+echo "pixel_low_pct = $&pixel_low_pct"
+echo "pixel_high_pct = $&pixel_high_pct"
+
+* REFERENCE MOVE
+* int follows vref through the CTIA. The placement current comes from vref, so a 0.1 V lower vref
+* moves the dark level through the net current; the trim holds only at the vref it was made at.
+* dark_per_vref_mv is the rise of B against vref, and so of the dark level, for vref 0.1 V low.
+alter vvref dc = 1.4
+alter vint dc = 1.4
+op
+let net_low_ref_na = (i(vskimmeter) + i(vplace) - i(vpixel)) * 1e9
+alter vvref dc = 1.5
+alter vint dc = 1.5
+let tint_over_cint = 58u / 3.75p
+let dark_per_vref_mv = -(net_low_ref_na - $net_base) * 1e-9 * tint_over_cint * 1e3
+echo "net_low_ref_na = $&net_low_ref_na"
+echo "dark_per_vref_mv = $&dark_per_vref_mv"
 .endc
-.end

@@ -50,18 +50,18 @@ XRD14 xr rd14 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD15 rd14 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * INPUT PAIR AND TAIL
-XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=85 l=8 nf=17 ad=24.65 as=24.65 pd=96.26 ps=96.26 $ 21.25 uA, 17 tail units: the take in reset is the tail, 20 uA even with high resistors at ff, 85 C; 1.25 uA under the 22.5 uA sinks keeps the cascodes on
+XM0 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=85 l=8 nf=17 ad=24.65 as=24.65 pd=96.26 ps=96.26 $ 21.25 uA, 17 tail units: the take in reset is the tail and follows the bias reference; 1.25 uA under the 22.5 uA sinks keeps the cascodes on
 XM1 f1 int tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ wide and short for gm/Id near weak inversion, well tied to tail
 XM2 f2 vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 nf=20 ad=116 as=116 pd=423.2 ps=423.2 $ matches XM1
 
 * FOLDED CASCODE
 XM3 f1 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=2 nf=18 ad=104.4 as=104.4 pd=382.4 ps=382.4 $ 22.5 uA, 18 units, Vdsat 0.08 V at fast_hot
 XM4 f2 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=2 nf=18 ad=104.4 as=104.4 pd=382.4 ps=382.4 $ matches XM3
-XM5 ctia_out vbnc f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=58 as=58 pd=211.6 ps=211.6 $ 12.5 uA, low density keeps Vdsat under 0.08 V
+XM5 ctia_out vbnc f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=58 as=58 pd=211.6 ps=211.6 $ 11.875 uA (22.5 uA sink less half the tail), low density keeps Vdsat under 0.08 V
 XM6 mir vbnc f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=58 as=58 pd=211.6 ps=211.6 $ matches XM5
 XM9 mir vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=128.8 ps=128.8 $ own well on its source, so impact ionisation current stays in the branch
 XM10 ctia_out vbpc p1 p1 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 nf=6 ad=34.8 as=34.8 pd=128.8 ps=128.8 $ matches XM9
-XM7 p2 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=91.6 ps=91.6 $ 12.5 uA, ten mirror units
+XM7 p2 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=91.6 ps=91.6 $ 11.875 uA, ten mirror units
 XM8 p1 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=91.6 ps=91.6 $ matches XM7
 
 * INTEGRATION CAPACITOR

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 CONFIG = "crossings/crossings.toml"
 REPORT = "doc/crossings.md"
 RESULTS = "build/crossings/results.json"  # every bench's last outcomes, so that --bench updates one
+DRAWN = "ctia and cds_cap"  # the cells that signoff/column.toml simulates from their layouts
 
 # label, corner, --at
 CROSSINGS = [
@@ -48,18 +49,26 @@ class CrossingError(Exception):
 
 
 def parse(bench, output):
-    """The bench's figure line and its row lines from signoff sim's output; a run without them failed."""
+    """The bench's figure line, its row lines and the netlists it ran from signoff sim's output; a run
+    without them failed. signoff sim words every row 'on the schematic', also where a drawn cell ran
+    extracted, so the rows lose that word and the run's own note says which cells were schematic."""
     summary = None
     rows = []
+    netlists = None
     for line in output.splitlines():
         text = line.strip()
         if text.startswith(f"{bench} ") and ":" in text and summary is None:
             summary = text.split(":", 1)[1].strip()
         elif text.startswith("row "):
-            rows.append(text[4:])
+            rows.append(re.sub(r"^(\w+), (met|missed) on the schematic:", r"\1, \2:", text[4:]))
+        elif text.startswith("Not a sign-off. "):
+            found = re.match(r"Not a sign-off\. (.+?); runs in ", text)
+            netlists = found[1] if found else None
     if summary is None or not rows:
         raise CrossingError(f"{bench}: signoff sim printed no figures or no rows")
-    return summary, rows
+    if netlists is None:
+        raise CrossingError(f"{bench}: signoff sim did not say which netlists it ran")
+    return summary, rows, netlists
 
 
 def run_one(bench, corner, at):
@@ -70,13 +79,13 @@ def run_one(bench, corner, at):
     folder = os.path.join(os.path.dirname(RESULTS), bench, corner + ("_" + at.replace("=", "_") if at else ""))
     result = subprocess.run(command + ["--out", folder], capture_output=True, text=True)
     try:
-        summary, rows = parse(bench, result.stdout)
+        summary, rows, netlists = parse(bench, result.stdout)
     except CrossingError as error:
         tail = (result.stderr.strip().splitlines() or ["no message"])[-1]
         return {"command": " ".join(command), "failed": f"{error} (exit {result.returncode}: {tail})"}
     if result.returncode != 0:
         rows.append(f"signoff sim exited {result.returncode}")
-    return {"command": " ".join(command), "summary": summary, "rows": rows}
+    return {"command": " ".join(command), "summary": summary, "rows": rows, "netlists": netlists}
 
 
 def run_stamp():
@@ -92,8 +101,9 @@ def report(results, crossings):
         "",
         "This file is written by scripts/crossings.py (`make crossings`), which runs each block's shortest "
         "bench with `signoff sim` at the crossings below, outside CI. The CTIA and the CDS capacitor are "
-        "simulated extracted from their layouts (capacitance only), as signoff/column.toml names them, "
-        "and every other cell from its schematic with its estimated wire loads. The crossings with res and cap against the "
+        f"simulated extracted from their layouts (capacitance only), as signoff/column.toml names them ({DRAWN}), "
+        "and every other cell from its schematic with its estimated wire loads; each bench's section repeats the "
+        "note of its run, which names the cells it took from their schematics. The crossings with res and cap against the "
         "process come from the extra corners of crossings/crossings.toml. Each bench prints every row that "
         "reads its figures, so a row that the configuration holds only at tt (step_typical, chain_current, "
         "ctia_supply_current, ctia_reset_take) or only at slow_cold (sf_gain_top) shows here as met or "
@@ -111,6 +121,9 @@ def report(results, crossings):
         lines += ["", f"## {bench} ({block})", ""]
         if bench in results.get("runs", {}):
             lines += [f"Run {results['runs'][bench]}.", ""]
+        notes = {outcome["netlists"] for outcome in results[bench] if "netlists" in outcome}
+        if notes:
+            lines += [f"Netlists: {'; '.join(sorted(notes))}; {DRAWN} extracted where the bench uses them.", ""]
         lines += ["| crossing | rows | figures |", "|---|---|---|"]
         for (label, _, _), outcome in zip(crossings, results[bench]):
             if "failed" in outcome:
@@ -139,12 +152,17 @@ def read_report(text, crossings):
             if bench not in known:
                 raise CrossingError(f"{REPORT}: unknown bench {bench}")
             results[bench] = []
+            netlists = None
             continue
         if bench is None:
             continue
         stamp = re.match(r"^Run (.+)\.$", line)
         if stamp:
             results["runs"][bench] = stamp[1]
+            continue
+        note = re.match(r"^Netlists: (.+); \S.* extracted where the bench uses them\.$", line)
+        if note:
+            netlists = note[1]
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("| ") else []
         if len(cells) != 3 or cells[0] == "crossing":
@@ -157,7 +175,10 @@ def read_report(text, crossings):
         if cells[1].startswith("did not run: "):
             results[bench].append({"command": command, "failed": cells[1][len("did not run: "):]})
         else:
-            results[bench].append({"command": command, "summary": cells[2], "rows": cells[1].split("<br>")})
+            outcome = {"command": command, "summary": cells[2], "rows": cells[1].split("<br>")}
+            if netlists:
+                outcome["netlists"] = netlists
+            results[bench].append(outcome)
     for name, outcomes in results.items():
         if name != "runs" and len(outcomes) != len(crossings):
             raise CrossingError(f"{REPORT}: {name} lists {len(outcomes)} crossings, not {len(crossings)}")

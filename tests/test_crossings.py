@@ -15,9 +15,24 @@ Not a sign-off. Schematic of bias, injection, skim; runs in build/signoff/crossi
 
 
 def test_parse_keeps_figures_and_rows():
-    summary, rows = parse("skim_dc", OUTPUT)
+    summary, rows, netlists = parse("skim_dc", OUTPUT)
     assert summary == "vb_v=2.3, offset_na=-75.6, skim_ua=3.3"
-    assert rows == ["skim_offset, missed on the schematic: -75.6 nA (at least -20, at most 20) at fast_hot temp=-20.0"]
+    assert rows == ["skim_offset, missed: -75.6 nA (at least -20, at most 20) at fast_hot temp=-20.0"]
+    assert netlists == "Schematic of bias, injection, skim"
+
+
+def test_parse_labels_a_row_from_the_run_note_not_the_row():
+    output = OUTPUT.replace("skim_offset, missed", "ctia_phase_margin, met").replace("skim_dc", "ctia_loop", 1)
+    output = output.replace("bias, injection, skim", "bias, cds, sf_buffer")
+    summary, rows, netlists = parse("ctia_loop", output)
+    assert rows[0].startswith("ctia_phase_margin, met: ")
+    assert "schematic" not in rows[0]
+    assert netlists == "Schematic of bias, cds, sf_buffer"
+
+
+def test_parse_without_the_run_note_fails():
+    with pytest.raises(CrossingError):
+        parse("skim_dc", "\n".join(OUTPUT.splitlines()[:2]))
 
 
 def test_parse_reads_only_its_own_bench():
@@ -44,6 +59,16 @@ def some_results():
                 for k in range(len(CROSSINGS))]
     outcomes[3] = {"command": "c", "failed": "no rows"}
     return {"ctia_loop": outcomes, "runs": {"ctia_loop": "2026-12-23 at abc123+"}}
+
+
+def test_report_names_the_netlists_of_its_runs():
+    results = some_results()
+    for outcome in results["ctia_loop"]:
+        outcome.setdefault("netlists", "Schematic of bias, cds")
+    text = report(results, CROSSINGS)
+    assert "Netlists: Schematic of bias, cds; ctia and cds_cap extracted where the bench uses them." in text
+    assert all(outcome.get("netlists") == "Schematic of bias, cds"
+               for outcome in read_report(text, CROSSINGS)["ctia_loop"] if "failed" not in outcome)
 
 
 def test_report_reads_back():

@@ -84,3 +84,10 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 ## Build
 
 - **Configurations side by side timed out.** Running signoff/column.toml and signoff/core.toml at once put 16 simulations on 8 cores, and the core's noise runs passed signoff's 30-minute limit for one run (killed at 1809 s; the first form of that change, a pattern rule on phony targets, had signed nothing off and exited 0). The configurations run one after the other again.
+
+## Datasheet inputs
+
+These come from skim_dc on the schematic of the bias, injection and skim cells, at code 64 before trim (`signoff sim signoff/column.toml skim_dc --corner tt`, `--corner slow_cold` and `--corner fast_hot`, each with its temperature and supply points). They are not failures; they are limits of use that the datasheet must state.
+
+- **Pixel-to-replica resistance range.** The dark level sits near 1.1 V on B, and 1% of resistance difference between a pixel bolometer and its share of the blind ones moves the net current into int by 88 to 95 nA at 10 uA (31 nA at -20 C, where the pixel carries 3.3 uA). The swing on B is 0.4 to 2.9 V, so a pixel from 1.17% below to 0.47% above its share keeps the dark level inside the swing at every corner and temperature point (pixel_low_pct and pixel_high_pct; the widest allowance, -3.9% to +1.5%, is at -20 C). The trim's 150 nA each way covers about 1.6% of difference at 10 uA, so the bolometer array must match its blind reference to about 1%.
+- **Reference sensitivity.** The placement current comes from vref, so the dark level moves with it: 0.1 V less on vref raises the dark level on B by 29 to 32 mV at slow_cold and tt and by 35 to 37 mV at fast_hot (dark_per_vref_mv, 26.9 mV at the least, slow_cold at 85 C). The trim holds only at the vref it was made at.
