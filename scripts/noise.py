@@ -12,6 +12,10 @@ GRID_LOW = 10.0  # the grid must start below this
 GRID_HIGH = 10e6  # and end above this
 AVERAGE_ABOVE = 200.0  # in cycles of 1/Tint; above it sin^2 is replaced by its mean, 1/2
 
+# Trim codes of the front end: both ends of the range a trim reaches, and the idle mid code
+CODES = (0, 64, 127)
+MID_CODE = 64
+
 # Front-end device groups, by top instance and then by the path inside the skim cell
 TOP_GROUPS = {"xinj": "mn1", "xblind": "replica", "rblind_noise": "replica", "xbias": "place"}
 SKIM_GROUPS = [
@@ -22,21 +26,15 @@ SKIM_GROUPS = [
 ]
 CURRENT_GROUPS = ["mn1", "replica", "skim_out", "dac", "place", "skim_other", "switches", "other"]
 
-# Fully-on switches by group. The deck drives a test current across each group, whose switches
-# lie between the same two nodes, and lists each switch's gds in SWITCH_GDS. At the deck's code 64
-# the trim DAC is idle: its source-side enable (xmsp), the sink mirror's hold-off (xmcn) and the
-# sink-side steering switches (xmk0 to xmk5 and the extra unit's xmkx) are on and carry no current,
-# each between its own two nodes.
-SWITCH_GROUPS = [
-    ("pixel", r"^xinj\.xms\d+\."),
-    ("replica", r"^xskim\.xmrs\d+\."),
-    ("dac_source", r"^xskim\.xmsp\."),
-    ("dac_hold", r"^xskim\.xmcn\."),
-] + [(f"dac_sink{bit}", rf"^xskim\.xmk{bit}\.") for bit in ("0", "1", "2", "3", "4", "5", "x")]
-SWITCH_GDS = "switch_gds.txt"
+SWITCHES = "switches.txt"  # the deck's fully-on switches: device, gds at the operating point, probe
+PROBE_PREFIX = "rprobe_"  # the deck's noisy probe resistors, one across each switch or group
+INT_PROBE = "rprobe_summing"  # at int; ngspice drops the generators of a name ending in "int"
+RS_PROBE = "rprobe_rs"
+RS_PARTS = ("xskim.xro.rbody", "xskim.xro.rhead")
 CHANNEL = "#channel"  # key suffix of a switch's channel noise counted as 4kT gds
 TOTAL_TOLERANCE = 1e-3  # the devices must account for the total within this share
 OTA_TOPS = ("xctia", "xbias_c")
+ANCHORS = {"integrator": ("anchor_ctia_out_mv", "anchor_b_mv"), "output": ("anchor_b_sample_mv",)}
 
 
 class BenchError(Exception):
@@ -135,95 +133,77 @@ def instance_path(name):
     return name
 
 
-def switch_group(path):
-    for group, pattern in SWITCH_GROUPS:
-        if re.match(pattern, path):
-            return group
-    return None
-
-
-def read_switch_gds(folder):
-    """Lines 'path gds' from the deck's operating point, gds in S."""
-    path = os.path.join(folder, SWITCH_GDS)
+def read_switches(path):
+    """The deck's fully-on switches at its code: {device: (gds in S, probe)}."""
     if not os.path.isfile(path):
         raise BenchError(f"missing file {path}")
-    conductances = {}
+    switches = {}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
             try:
-                value = float(fields[1]) if len(fields) == 2 else math.nan
+                gds = float(fields[1]) if len(fields) == 3 else math.nan
             except ValueError:
-                value = math.nan
-            if not (math.isfinite(value) and value > 0):
+                gds = math.nan
+            if not (math.isfinite(gds) and gds > 0) or not fields[2].startswith(PROBE_PREFIX):
                 raise BenchError(f"{path}: garbled line {line.strip()!r}")
-            conductances[fields[0]] = value
-    return conductances
+            if fields[0] in switches:
+                raise BenchError(f"{path}: {fields[0]} declared twice")
+            switches[fields[0]] = (gds, fields[2])
+    if not switches:
+        raise BenchError(f"{path}: no switch declared")
+    return switches
 
 
-class Switches:
-    """The deck's record of its fully-on switches: gds by device and the transimpedance of each group."""
-
-    def __init__(self, folder, frequency, temperature_c):
-        self.folder = folder
-        self.frequency = frequency
-        self.four_kt = 4 * BOLTZMANN * (temperature_c + 273.15)
-        self.conductances = None
-        self.transfers = {}
-
-    def gds(self, path):
-        if self.conductances is None:
-            self.conductances = read_switch_gds(self.folder)
-        if path not in self.conductances:
-            raise BenchError(f"fully-on switch {path} has no gds in {SWITCH_GDS}")
-        return self.conductances[path]
-
-    def transfer(self, group):
-        if group not in self.transfers:
-            table = read_table(os.path.join(self.folder, f"switch_{group}.txt"))
-            if table["frequency"].shape != self.frequency.shape or not np.allclose(table["frequency"], self.frequency):
-                raise BenchError(f"switch_{group}: frequency grid differs from the noise run")
-            self.transfers[group] = check_density(table["z_switch"], f"switch_{group}")
-        return self.transfers[group]
-
-    def channel_power(self, path):
-        """Output power density of the switch's channel noise, 4kT gds through its group's transimpedance."""
-        group = switch_group(path)
-        if group is None:
-            raise BenchError(f"{path}: negative channel noise on a device that is no listed switch")
-        return self.four_kt * self.gds(path) * self.transfer(group) ** 2
+def probe_power(columns, devices, probe):
+    """Output power density of the probe's own 4kT/R."""
+    if probe not in devices:
+        raise BenchError(f"no probe {probe} in the noise run")
+    return check_density(columns[devices[probe]], probe) ** 2
 
 
-def power_sum(columns, switches=None):
-    """Squared output densities by device, with each fully-on switch's channel noise taken as 4kT gds.
+def power_sum(columns, switches=None, probe_ohm=None):
+    """Squared output densities by device, with each declared switch's channel noise taken as 4kT gds.
 
     A fully-on nfet_g5v0d10v5 reports its channel noise as a negative power, which shows as NaN in its
-    own column. Its other generators are kept and its channel is counted from switches. The devices must
-    account for the reported total, which they exceed only by the negative channel terms.
+    own column. For every switch the deck declares fully on, the kit's channel term is dropped and
+    4kT gds is counted through the transimpedance of the probe across it: the probe's output power
+    times gds times its resistance. The probes themselves are left out. The devices, as the kit gives
+    them, must account for the reported total, which they exceed only by the negative channel terms.
     """
+    switches = switches or {}
     total = check_density(columns["onoise_spectrum"], "onoise_spectrum") ** 2
+    devices = device_columns(columns)
     powers = {}
-    negative = []
-    for path, name in device_columns(columns).items():
-        density = columns[name]
-        if np.all(np.isfinite(density)):
-            powers[path] = check_density(density, name) ** 2
+    accounted = np.zeros_like(total)
+    for path, name in devices.items():
+        if path.startswith(PROBE_PREFIX):
+            accounted += check_density(columns[name], name) ** 2
             continue
-        channel = columns.get(name + ".id")
-        if channel is None or np.all(np.isfinite(channel)):
-            raise BenchError(f"{name}: non-finite density not from its channel noise")
-        parts = [other for other in columns if other.startswith(name + ".") and other != name + ".id"]
-        powers[path] = sum(check_density(columns[part], part) ** 2 for part in parts)
-        negative.append(path)
-    finite = sum(powers.values()) if powers else np.zeros_like(total)
-    if np.any(total > finite * (1 + TOTAL_TOLERANCE) + 1e-40):
+        density = columns[name]
+        if path in switches:
+            if name + ".id" not in columns:
+                raise BenchError(f"{path}: declared a fully-on switch but has no channel noise column")
+            parts = [other for other in columns if other.startswith(name + ".") and other != name + ".id"]
+            power = sum((check_density(columns[part], part) ** 2 for part in parts), np.zeros_like(total))
+            accounted += density ** 2 if np.all(np.isfinite(density)) else power
+            gds, probe = switches[path]
+            if probe_ohm is None:
+                raise BenchError("switches declared without a probe resistance")
+            powers[path] = power
+            powers[path + CHANNEL] = probe_power(columns, devices, probe) * gds * probe_ohm
+            continue
+        if not np.all(np.isfinite(density)):
+            raise BenchError(f"{path}: negative channel noise on a device the deck does not declare fully on")
+        powers[path] = check_density(density, name) ** 2
+        accounted += powers[path]
+    missing = [path for path in switches if path not in devices]
+    if missing:
+        raise BenchError(f"declared switch {missing[0]} is not in the noise run")
+    if np.any(total > accounted * (1 + TOTAL_TOLERANCE) + 1e-40):
         raise BenchError("the total holds noise that no listed device accounts for")
-    if negative and switches is None:
-        raise BenchError(f"{negative[0]}: negative channel noise where no switch is recorded")
-    for path in negative:
-        powers[path + CHANNEL] = switches.channel_power(path)
     return powers, sum(powers.values())
 
 
@@ -234,8 +214,9 @@ def split_path(path):
 
 
 def group_of(path):
+    """A device's group; a switch's channel term goes with the DAC if the switch is the DAC's, else to switches."""
     if path.endswith(CHANNEL):
-        return "switches"
+        return "dac" if group_of(path[:-len(CHANNEL)]) == "dac" else "switches"
     top, inner = split_path(path)
     if top in TOP_GROUPS:
         return TOP_GROUPS[top]
@@ -341,46 +322,94 @@ def capacitance(ac, name):
 
 # FIGURES
 
-def evaluate(folder, temperature_c):
+def same_grid(frequency, table, name):
+    if table["frequency"].shape != frequency.shape or not np.allclose(table["frequency"], frequency):
+        raise BenchError(f"{name}: frequency grid differs from the front end's")
+
+
+def current_mv(frequency, power, cint):
+    return math.sqrt(current_variance(frequency, power, cint)) * 1e3
+
+
+def front_figures(folder, temperature_c, cint):
+    """Current noise at int at one code: the total, each group's share, and the deck's own checks."""
     op = read_values(os.path.join(folder, "op.txt"))
-    ac = read_table(os.path.join(folder, "ac.txt"))
     front = read_table(os.path.join(folder, "noise_front.txt"))
-    ota = read_table(os.path.join(folder, "noise_ota.txt"))
-    chain = read_table(os.path.join(folder, "noise_chain.txt"))
-    gate = read_table(os.path.join(folder, "noise_gate.txt"))
-    resistor = read_table(os.path.join(folder, "noise_res.txt"))
-    for name, table in (("noise_front", front), ("noise_ota", ota), ("noise_chain", chain), ("noise_gate", gate)):
-        if table["frequency"].shape != ac["frequency"].shape or not np.allclose(table["frequency"], ac["frequency"]):
-            raise BenchError(f"{name}: frequency grid differs from the .ac run")
-    frequency = ac["frequency"]
-    figures = {}
+    switches = read_switches(os.path.join(folder, SWITCHES))
+    frequency = front["frequency"]
+    four_kt = 4 * BOLTZMANN * (temperature_c + 273.15)
+    probe_ohm = op["rprobe_ohm"]
+    if not probe_ohm > 0:
+        raise BenchError(f"{folder}: probe resistance {probe_ohm} not positive")
 
-    cint = capacitance(ac, "c_int")
-    c_clamp = capacitance(ac, "c_clamp")
-    c_sample = capacitance(ac, "c_sample")
-    z_squared = check_density(ac["z_int"], "z_int") ** 2
-    if np.any(z_squared <= 0):
-        raise BenchError("z_int: zero transimpedance")
+    # transimpedance at int, forward from the noise run's own gain
+    onoise = check_density(front["onoise_spectrum"], "onoise_spectrum")
+    inoise = check_density(front["inoise_spectrum"], "inoise_spectrum")
+    if np.any(inoise <= 0):
+        raise BenchError(f"{folder}: zero input-referred density")
+    z_squared = (onoise / inoise) ** 2
 
-    # current noise at int
-    powers, corrected = power_sum(front, Switches(folder, frequency, temperature_c))
+    powers, corrected = power_sum(front, switches, probe_ohm)
     current = corrected / z_squared
-    figures["noise_current_mv"] = math.sqrt(current_variance(frequency, current, cint)) * 1e3
+    figures = {"noise_current_mv": current_mv(frequency, current, cint)}
     groups = {name: np.zeros_like(frequency) for name in CURRENT_GROUPS}
     for path, power in powers.items():
         groups[group_of(path)] += power
     for name in CURRENT_GROUPS:
-        figures[f"share_{name}_mv"] = math.sqrt(current_variance(frequency, groups[name] / z_squared, cint)) * 1e3
-    mn1 = [name for path, name in device_columns(front).items()
-           if split_path(path)[0] == "xinj" and split_path(path)[1].startswith("xmn1.")]
+        figures[f"share_{name}_mv"] = current_mv(frequency, groups[name] / z_squared, cint)
+    devices = device_columns(front)
+    mn1 = [path for path in devices if split_path(path)[0] == "xinj" and split_path(path)[1].startswith("xmn1.")]
     if len(mn1) != 1:
         raise BenchError("MN1 not found among the front-end devices")
-    mn1_flicker = check_density(front[mn1[0] + ".1overf"], mn1[0]) ** 2 / z_squared
-    mn1_power = check_density(front[mn1[0]], mn1[0]) ** 2 / z_squared
-    figures["share_mn1_flicker_mv"] = math.sqrt(current_variance(frequency, mn1_flicker, cint)) * 1e3
-    figures["share_mn1_channel_mv"] = math.sqrt(current_variance(frequency, np.maximum(mn1_power - mn1_flicker, 0), cint)) * 1e3
+    mn1_power = powers[mn1[0]] / z_squared
+    mn1_flicker = check_density(front[devices[mn1[0]] + ".1overf"], mn1[0]) ** 2 / z_squared
+    figures["share_mn1_flicker_mv"] = current_mv(frequency, mn1_flicker, cint)
+    figures["share_mn1_channel_mv"] = current_mv(frequency, np.maximum(mn1_power - mn1_flicker, 0), cint)
+
+    # the same window through the probe at int, whose transimpedance comes from the adjoint solve
+    probe_z_squared = probe_power(front, devices, INT_PROBE) * probe_ohm / four_kt
+    figures["transfer_check"] = math.sqrt(current_variance(frequency, corrected / probe_z_squared, cint)
+                                          / current_variance(frequency, current, cint))
+
+    # Rs against 4kT/R from its operating point, at 10 kHz, through the probe across it
+    rs_power = 0.0
+    for part in RS_PARTS:
+        if part not in devices:
+            raise BenchError(f"{folder}: no noise column for {part}")
+        rs_power += at_frequency(frequency, powers[part], 1e4)
+    rs_ohm = op["rs_kohm"] * 1e3
+    rs_probe = at_frequency(frequency, probe_power(front, devices, RS_PROBE), 1e4)
+    figures["res_4ktr_ratio"] = rs_power * rs_ohm / (rs_probe * probe_ohm)
+
+    for name in ("anchor_int_mv", "int_current_na", "dac_source_na", "dac_sink_na", "col_v", "pixel_current_ua"):
+        figures[name] = op[name]
+    return figures, frequency, mn1_power, op
+
+
+def farthest_from_one(values):
+    return max(values, key=lambda value: abs(value - 1))
+
+
+def evaluate(folder, temperature_c):
+    output_op = read_values(os.path.join(folder, "output", "op.txt"))
+    output_ac = read_table(os.path.join(folder, "output", "ac.txt"))
+    cint = capacitance(output_ac, "c_int")
+    c_clamp = capacitance(output_ac, "c_clamp")
+    c_sample = capacitance(output_ac, "c_sample")
+    figures = {}
+
+    # front end at each code
+    fronts = {}
+    for code in CODES:
+        fronts[code] = front_figures(os.path.join(folder, f"front_{code}"), temperature_c, cint)
+    frequency = fronts[MID_CODE][1]
+    for code in CODES:
+        same_grid(frequency, {"frequency": fronts[code][1]}, f"front_{code}")
 
     # OTA through the CDS difference
+    integrator_op = read_values(os.path.join(folder, "integrator", "op.txt"))
+    ota = read_table(os.path.join(folder, "integrator", "noise_ota.txt"))
+    same_grid(frequency, ota, "noise_ota")
     ota_power = np.zeros_like(frequency)
     for path, name in device_columns(ota).items():
         if split_path(path)[0] in OTA_TOPS:
@@ -388,8 +417,9 @@ def evaluate(folder, temperature_c):
     figures["noise_ota_mv"] = math.sqrt(cds_variance(frequency, ota_power)) * 1e3
 
     # output chain, read once
-    chain_corrected = power_sum(chain)[1]
-    figures["noise_chain_mv"] = math.sqrt(plain_variance(frequency, chain_corrected)) * 1e3
+    chain = read_table(os.path.join(folder, "output", "noise_chain.txt"))
+    same_grid(frequency, chain, "noise_chain")
+    figures["noise_chain_mv"] = math.sqrt(plain_variance(frequency, power_sum(chain)[1])) * 1e3
 
     # kT/C
     figures["ktc_clamp_mv"] = ktc(temperature_c, c_clamp) * 1e3
@@ -398,33 +428,54 @@ def evaluate(folder, temperature_c):
     figures["c_sample_pf"] = c_sample * 1e12
     figures["cint_pf"] = cint * 1e12
 
-    terms = ["noise_current_mv", "noise_ota_mv", "noise_chain_mv", "ktc_clamp_mv", "ktc_sample_mv"]
-    figures["readout_mv"] = math.sqrt(sum(figures[name] ** 2 for name in terms))
+    # readout at each code; the row takes the worst
+    fixed = ["noise_ota_mv", "noise_chain_mv", "ktc_clamp_mv", "ktc_sample_mv"]
+    readouts = {}
+    for code in CODES:
+        front = fronts[code][0]
+        front["readout_mv"] = math.sqrt(front["noise_current_mv"] ** 2 + sum(figures[name] ** 2 for name in fixed))
+        readouts[code] = front["readout_mv"]
+        for name, value in front.items():
+            figures[f"{name}_code{code}"] = value
+    worst = max(CODES, key=lambda code: readouts[code])
+    figures["readout_mv"] = readouts[worst]
+    figures["worst_code"] = float(worst)
+    figures["res_4ktr_ratio"] = farthest_from_one([fronts[code][0]["res_4ktr_ratio"] for code in CODES])
+    figures["transfer_check"] = farthest_from_one([fronts[code][0]["transfer_check"] for code in CODES])
 
-    # DR1: MN1's share at 1 kHz against its gate noise through the source resistance
+    # anchored nodes against their intended levels
+    errors = [abs(fronts[code][0]["anchor_int_mv"]) for code in CODES]
+    for session, names in ANCHORS.items():
+        values = integrator_op if session == "integrator" else output_op
+        for name in names:
+            figures[name] = values[name]
+            errors.append(abs(values[name]))
+    figures["anchor_error_mv"] = max(errors)
+
+    # DR1: MN1's share at 1 kHz, at the mid code, against its gate noise through the source resistance
+    _, _, mn1_power, mid_op = fronts[MID_CODE]
+    mn1_ac = read_table(os.path.join(folder, "mn1", "ac.txt"))
+    gate = read_table(os.path.join(folder, "mn1", "noise_gate.txt"))
+    same_grid(frequency, gate, "noise_gate")
     mn1_current = at_frequency(frequency, mn1_power, 1e3)
     s_vg = at_frequency(frequency, check_density(gate["inoise_spectrum"], "inoise_spectrum") ** 2, 1e3)
-    gm = at_frequency(frequency, ac["gm_g"], 1e3)
-    gmb = at_frequency(frequency, ac["gmb_g"], 1e3)
+    gm = at_frequency(mn1_ac["frequency"], mn1_ac["gm_g"], 1e3)
+    gmb = at_frequency(mn1_ac["frequency"], mn1_ac["gmb_g"], 1e3)
     if not (gm > 0 and math.isfinite(gmb)):
         raise BenchError(f"MN1 gm {gm} or gmb {gmb} unusable")
-    r_source = op["rsource_kohm"] * 1e3
+    r_source = mid_op["rsource_kohm"] * 1e3
     figures["mn1_gm_us"] = gm * 1e6
     figures["mn1_gmb_us"] = gmb * 1e6
     figures["mn1_svg_nv"] = math.sqrt(s_vg) * 1e9
     figures["mn1_share_ratio"] = mn1_current / (s_vg / (r_source + 1 / gm) ** 2)
     figures["mn1_share_ratio_body"] = mn1_current / (s_vg / (r_source * (1 + gmb / gm) + 1 / gm) ** 2)
-
-    # poly resistor against 4kT/R, at 10 kHz
-    r_check = op["r_chk_kohm"] * 1e3
-    s_resistor = at_frequency(frequency, check_density(resistor["inoise_spectrum"], "inoise_spectrum") ** 2, 1e4)
-    figures["res_4ktr_ratio"] = s_resistor / (4 * BOLTZMANN * (temperature_c + 273.15) / r_check)
-
-    # .noise's own input-referred density against S_v/|Z|^2 from the .ac run, both before the switch terms
-    direct = current_variance(frequency, check_density(front["inoise_spectrum"], "inoise_spectrum") ** 2, cint)
-    through_z = current_variance(frequency, front["onoise_spectrum"] ** 2 / z_squared, cint)
-    figures["transfer_check"] = math.sqrt(direct / through_z)
     return figures
+
+
+def check_finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
 
 
 def main(argv):
@@ -435,13 +486,10 @@ def main(argv):
         return 2
     try:
         figures = evaluate(folder, float(temperature))
+        check_finite(figures)
     except (BenchError, KeyError, ValueError) as error:
         print(f"noise.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"noise.py: {name} is not finite", file=sys.stderr)
-            return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
