@@ -5,13 +5,16 @@ column readout noise, front end: current noise at int at one trim code
 .include ../benches/bolometer.spice
 .options sparse
 
-* The bench runs this deck once for the VB search and once for each trim code, with code and vb_found
-* given as parameters.
+* The bench runs this deck once for the VB search and once for each trim code, with code, vb_found and
+* the blind bolometers' resistance from the search given as parameters.
 .param code=64
 .param vb_found=1.5
+.param rblind=6.25k
 .param rprobe=1e12
 .csparam code={code}
 .csparam rprobe={rprobe}
+.csparam rblind={rblind}
+.csparam vdd={vdd}
 
 * SUPPLIES AND LEVELS
 vdd vdd 0 {vdd}
@@ -42,10 +45,10 @@ xblind blindr 0 blind_bolometers
 
 * BLIND BOLOMETER NOISE
 * The bench's bolometers take their resistance from an expression in temper, and ngspice gives such a
-* resistor no noise. rblind_noise, set to their resistance from the operating point, carries their
+* resistor no noise. rblind_noise, set to their resistance at the VB search's solution, carries their
 * 4kT/R, and rblind_cancel, noiseless and negative, takes its conductance back out.
-rblind_noise blindr 0 1e12
-rblind_cancel blindr 0 1e12 noisy=0
+rblind_noise blindr 0 {rblind}
+rblind_cancel blindr 0 {-rblind} noisy=0
 
 * FRONT END
 * Pixel 0 selected. The placement current goes straight into int.
@@ -93,34 +96,37 @@ rprobe_sink_off xskim.nsd 0 {rprobe}
 .include ../benches/vb_search.inc
 
 .control
-save v(int) v(col) v(pix0) v(vdd) v(blindr) v(xskim.so) i(vpix) i(vblind) i(vhold)
+
+* NOISE
+noise v(int) iac dec 20 1 100meg 1
+setplot previous
+set wr_singlescale
+set wr_vecnames
+set numdgt = 7
+wrdata noise_front.txt all
 
 * OPERATING POINT
-op
-let ipix = i(vpix)
-let rblind = v(blindr)/i(vblind)
-let rblind_neg = -rblind
-let anchor_int_mv = (v(int) - 1.5)*1e3
-let int_current_na = -i(vhold)*1e9
-let col_v = v(col)
+* ngspice keeps no node voltage of the noise run's operating point, so the levels come from the
+* devices' own terminal voltages and currents. MN1's body is at ground.
+let col_v = -@m.xinj.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vbs]
+let int_v = col_v + @m.xinj.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let ipix = @m.xinj.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let pix_v = col_v - @m.xinj.xms0.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let so_v = int_v + abs(@m.xskim.xmo.msky130_fd_pr__pfet_g5v0d10v5[vds])
+let anchor_int_mv = (int_v - 1.5)*1e3
 let pixel_current_ua = ipix*1e6
-let rbolo_kohm = v(pix0)/ipix/1e3
-let rsource_kohm = v(col)/ipix/1e3
+let rbolo_kohm = pix_v/ipix/1e3
+let rsource_kohm = col_v/ipix/1e3
 let rblind_kohm = rblind/1e3
-let rs_current = abs(@m.xskim.xmo.msky130_fd_pr__pfet_g5v0d10v5[id])
-let rs_kohm = (v(vdd) - v(xskim.so))/rs_current/1e3
+let rs_kohm = (vdd - so_v)/abs(@m.xskim.xmo.msky130_fd_pr__pfet_g5v0d10v5[id])/1e3
 let dac_source_na = abs(@m.xskim.xmmoa.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
 let dac_sink_na = abs(@m.xskim.xmnoa.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
 let rprobe_ohm = rprobe
-print line anchor_int_mv int_current_na col_v pixel_current_ua rbolo_kohm rsource_kohm rblind_kohm rs_kohm dac_source_na dac_sink_na rprobe_ohm > op.txt
-set rblind = "$&rblind"
-set rblind_neg = "$&rblind_neg"
-alter rblind_noise resistance = $rblind
-alter rblind_cancel resistance = $rblind_neg
+print line anchor_int_mv col_v pixel_current_ua rbolo_kohm rsource_kohm rblind_kohm rs_kohm dac_source_na dac_sink_na rprobe_ohm > op.txt
 
 * FULLY-ON SWITCHES
 * Each line names a switch that the trim word or a select turns fully on at this code, its gds at the
-* operating point and the probe across it. The pixel select and the sixteen replica selects are on at
+* noise run's operating point and the probe across it. The pixel select and the sixteen replica selects are on at
 * every code, and so is the extra unit's switch. Bit n steers to the source side when set and to the
 * sink side when clear; the source side is on from code 64 up and the sink side below it, each with
 * the other's hold-off switch on.
@@ -187,13 +193,5 @@ else
   echo "xskim.xmcp.msky130_fd_pr__pfet_g5v0d10v5 $&@m.xskim.xmcp.msky130_fd_pr__pfet_g5v0d10v5[gds] rprobe_source_off" >> switches.txt
 end
 
-* NOISE
-delete all
-noise v(int) iac dec 20 1 100meg 1
-setplot previous
-set wr_singlescale
-set wr_vecnames
-set numdgt = 7
-wrdata noise_front.txt all
 .endc
 .end

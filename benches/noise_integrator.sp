@@ -10,6 +10,7 @@ column readout noise, integrator: the CTIA integrating with the front end as its
 
 * vb_found comes from the bench's VB search.
 .param vb_found=1.5
+.csparam vdd={vdd}
 
 * SUPPLIES AND LEVELS
 vdd vdd 0 {vdd}
@@ -44,25 +45,24 @@ lfb out int 1e15
 lb b vref 1e15
 
 .control
-save v(int) v(out) v(b) v(a)
-
-* OPERATING POINT
-op
-let anchor_ctia_out_mv = (v(out) - 1.5)*1e3
-let anchor_b_mv = (v(b) - 1.5)*1e3
-let int_v = v(int)
-let out_v = v(out)
-let b_v = v(b)
-let int_current_na = @lfb[i]*1e9
-print line anchor_ctia_out_mv anchor_b_mv int_v out_v b_v int_current_na > op.txt
 
 * NOISE
-delete all
 noise v(out) inoise dec 20 1 100meg 1
 setplot previous
 set wr_singlescale
 set wr_vecnames
 set numdgt = 7
 wrdata noise_ota.txt all
+
+* OPERATING POINT
+* ngspice keeps no node voltage of the noise run's operating point, so the levels come from the CDS
+* cell's switches: the sample switch from out to A carries no current, and the open clamp switch has
+* its gate at ground and its source on B.
+let a_v = vdd - @m.xcds.xmsn.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+let out_v = a_v + @m.xcds.xmsn.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let b_v = -@m.xcds.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+let anchor_ctia_out_mv = (out_v - 1.5)*1e3
+let anchor_b_mv = (b_v - 1.5)*1e3
+print line anchor_ctia_out_mv anchor_b_mv out_v b_v > op.txt
 .endc
 .end

@@ -34,7 +34,7 @@ RS_PARTS = ("xskim.xro.rbody", "xskim.xro.rhead")
 CHANNEL = "#channel"  # key suffix of a switch's channel noise counted as 4kT gds
 TOTAL_TOLERANCE = 1e-3  # the devices must account for the total within this share
 OTA_TOPS = ("xctia", "xbias_c")
-ANCHORS = {"integrator": ("anchor_ctia_out_mv", "anchor_b_mv"), "output": ("anchor_b_sample_mv",)}
+ANCHORS = {"integrator": ("anchor_ctia_out_mv", "anchor_b_mv"), "capacitance": ("anchor_b_sample_mv",)}
 
 
 class BenchError(Exception):
@@ -381,7 +381,7 @@ def front_figures(folder, temperature_c, cint):
     rs_probe = at_frequency(frequency, probe_power(front, devices, RS_PROBE), 1e4)
     figures["res_4ktr_ratio"] = rs_power * rs_ohm / (rs_probe * probe_ohm)
 
-    for name in ("anchor_int_mv", "int_current_na", "dac_source_na", "dac_sink_na", "col_v", "pixel_current_ua"):
+    for name in ("anchor_int_mv", "dac_source_na", "dac_sink_na", "col_v", "pixel_current_ua"):
         figures[name] = op[name]
     return figures, frequency, mn1_power, op
 
@@ -391,11 +391,11 @@ def farthest_from_one(values):
 
 
 def evaluate(folder, temperature_c):
-    output_op = read_values(os.path.join(folder, "output", "op.txt"))
-    output_ac = read_table(os.path.join(folder, "output", "ac.txt"))
-    cint = capacitance(output_ac, "c_int")
-    c_clamp = capacitance(output_ac, "c_clamp")
-    c_sample = capacitance(output_ac, "c_sample")
+    capacitance_op = read_values(os.path.join(folder, "capacitance", "op.txt"))
+    capacitance_ac = read_table(os.path.join(folder, "capacitance", "ac.txt"))
+    cint = capacitance(capacitance_ac, "c_int")
+    c_clamp = capacitance(capacitance_ac, "c_clamp")
+    c_sample = capacitance(capacitance_ac, "c_sample")
     figures = {}
 
     # front end at each code
@@ -417,7 +417,7 @@ def evaluate(folder, temperature_c):
     figures["noise_ota_mv"] = math.sqrt(cds_variance(frequency, ota_power)) * 1e3
 
     # output chain, read once
-    chain = read_table(os.path.join(folder, "output", "noise_chain.txt"))
+    chain = read_table(os.path.join(folder, "chain", "noise_chain.txt"))
     same_grid(frequency, chain, "noise_chain")
     figures["noise_chain_mv"] = math.sqrt(plain_variance(frequency, power_sum(chain)[1])) * 1e3
 
@@ -446,7 +446,7 @@ def evaluate(folder, temperature_c):
     # anchored nodes against their intended levels
     errors = [abs(fronts[code][0]["anchor_int_mv"]) for code in CODES]
     for session, names in ANCHORS.items():
-        values = integrator_op if session == "integrator" else output_op
+        values = integrator_op if session == "integrator" else capacitance_op
         for name in names:
             figures[name] = values[name]
             errors.append(abs(values[name]))
@@ -454,13 +454,13 @@ def evaluate(folder, temperature_c):
 
     # DR1: MN1's share at 1 kHz, at the mid code, against its gate noise through the source resistance
     _, _, mn1_power, mid_op = fronts[MID_CODE]
-    mn1_ac = read_table(os.path.join(folder, "mn1", "ac.txt"))
+    mn1_op = read_values(os.path.join(folder, "mn1", "op.txt"))
     gate = read_table(os.path.join(folder, "mn1", "noise_gate.txt"))
     same_grid(frequency, gate, "noise_gate")
     mn1_current = at_frequency(frequency, mn1_power, 1e3)
     s_vg = at_frequency(frequency, check_density(gate["inoise_spectrum"], "inoise_spectrum") ** 2, 1e3)
-    gm = at_frequency(mn1_ac["frequency"], mn1_ac["gm_g"], 1e3)
-    gmb = at_frequency(mn1_ac["frequency"], mn1_ac["gmb_g"], 1e3)
+    gm = mn1_op["mn1_gm_us"] * 1e-6
+    gmb = mn1_op["mn1_gmb_us"] * 1e-6
     if not (gm > 0 and math.isfinite(gmb)):
         raise BenchError(f"MN1 gm {gm} or gmb {gmb} unusable")
     r_source = mid_op["rsource_kohm"] * 1e3

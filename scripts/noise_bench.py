@@ -1,10 +1,10 @@
 """Run the readout noise decks as separate ngspice sessions and print the noise figures.
 
-Every session loads signoff's header and netlist, solves its own small circuit and writes its tables into
-its own folder under the run folder; scripts/noise.py reads them all.
+Every session loads signoff's header and netlist, runs one analysis on its own small circuit, so it solves
+one operating point, and writes its tables into its own folder under the run folder; scripts/noise.py reads
+them all.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -21,7 +21,8 @@ from column_bench import check_log, figures  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FRONT = ROOT / "benches" / "noise_front.sp"
 INTEGRATOR = ROOT / "benches" / "noise_integrator.sp"
-OUTPUT = ROOT / "benches" / "noise_output.sp"
+CHAIN = ROOT / "benches" / "noise_chain.sp"
+CAPACITANCE = ROOT / "benches" / "noise_capacitance.sp"
 MN1 = ROOT / "benches" / "noise_mn1.sp"
 SEARCH_INCLUDE = "vb_search.inc"
 
@@ -132,19 +133,23 @@ def main():
     for name in ("vb_v", "blind_voltage_v", "blind_current_ua"):
         if name not in found:
             raise BenchError(f"the VB search printed no {name}")
+    if not (found["blind_voltage_v"] > 0 and found["blind_current_ua"] > 0):
+        raise BenchError("the VB search found no current in the blind bolometers")
     vb = found["vb_v"]
+    rblind = found["blind_voltage_v"] / (found["blind_current_ua"] * 1e-6)
 
     # FRONT END AT EACH CODE
     for code in noise.CODES:
-        session(f"front_{code}", FRONT, {"code": code, "vb_found": vb})
+        session(f"front_{code}", FRONT, {"code": code, "vb_found": vb, "rblind": rblind})
 
-    # MN1, INTEGRATOR, OUTPUT CHAIN
+    # MN1, INTEGRATOR, OUTPUT CHAIN, CAPACITANCES
     col_v = noise.read_values(folder / f"front_{noise.MID_CODE}" / "op.txt").get("col_v")
-    if col_v is None or not math.isfinite(col_v):
+    if col_v is None:
         raise BenchError("the front end at the mid code printed no col_v")
     session("mn1", MN1, {"vb_found": vb, "col_v": col_v})
     session("integrator", INTEGRATOR, {"vb_found": vb})
-    session("output", OUTPUT, {})
+    session("chain", CHAIN, {})
+    session("capacitance", CAPACITANCE, {})
 
     values = noise.evaluate(folder, temperature)
     values.update(found)

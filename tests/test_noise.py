@@ -119,7 +119,7 @@ def write_front(folder, place_ohm=200e3, z_ohm=1e9, rs_ohm=200e3, rs_z=1e9, rs_s
     with open(os.path.join(folder, "switches.txt"), "w") as handle:
         handle.write(f"{switch_path} {switch_gds:.6g} {switch_probe}\n")
     write_values(os.path.join(folder, "op.txt"), {
-        "anchor_int_mv": anchor_int_mv, "int_current_na": -20.0, "col_v": 1.0, "pixel_current_ua": 10.0,
+        "anchor_int_mv": anchor_int_mv, "col_v": 1.0, "pixel_current_ua": 10.0,
         "rbolo_kohm": 100.0, "rsource_kohm": 100.0, "rblind_kohm": 6.25, "rs_kohm": rs_ohm / 1e3,
         "dac_source_na": 0.0, "dac_sink_na": 0.0, "rprobe_ohm": PROBE_OHM})
 
@@ -146,19 +146,22 @@ def write_case(folder, fronts=None, c_clamp=4.0e-12, c_sample=1.0e-12, ota_densi
     write_values(os.path.join(integrator, "op.txt"), {
         "anchor_ctia_out_mv": anchors["anchor_ctia_out_mv"], "anchor_b_mv": anchors["anchor_b_mv"]})
 
-    output = os.path.join(folder, "output")
-    os.makedirs(output, exist_ok=True)
-    write_table(os.path.join(output, "ac.txt"), {
+    chain = os.path.join(folder, "chain")
+    os.makedirs(chain, exist_ok=True)
+    table = {"frequency": FREQUENCY}
+    add_resistor(table, "onoise_r.xsf_o.xr1.rbody", chain_density)
+    finish(table, flat(1.0))
+    write_table(os.path.join(chain, "noise_chain.txt"), table)
+
+    capacitance = os.path.join(folder, "capacitance")
+    os.makedirs(capacitance, exist_ok=True)
+    write_table(os.path.join(capacitance, "ac.txt"), {
         "frequency": FREQUENCY, "c_int": flat(CINT), "c_clamp": flat(c_clamp), "c_sample": flat(c_sample)})
-    chain = {"frequency": FREQUENCY}
-    add_resistor(chain, "onoise_r.xsf_o.xr1.rbody", chain_density)
-    finish(chain, flat(1.0))
-    write_table(os.path.join(output, "noise_chain.txt"), chain)
-    write_values(os.path.join(output, "op.txt"), {"anchor_b_sample_mv": anchors["anchor_b_sample_mv"]})
+    write_values(os.path.join(capacitance, "op.txt"), {"anchor_b_sample_mv": anchors["anchor_b_sample_mv"]})
 
     mn1 = os.path.join(folder, "mn1")
     os.makedirs(mn1, exist_ok=True)
-    write_table(os.path.join(mn1, "ac.txt"), {"frequency": FREQUENCY, "gm_g": flat(200e-6), "gmb_g": flat(50e-6)})
+    write_values(os.path.join(mn1, "op.txt"), {"mn1_gm_us": 200.0, "mn1_gmb_us": 50.0})
     write_table(os.path.join(mn1, "noise_gate.txt"), {
         "frequency": FREQUENCY, "inoise_spectrum": flat(10e-9), "onoise_spectrum": flat(2e-9)})
 
@@ -438,7 +441,7 @@ def test_anchor_error_is_the_largest_magnitude(tmp_path, anchors, int_mv, expect
     assert figures["anchor_ctia_out_mv"] == pytest.approx(anchors["anchor_ctia_out_mv"], rel=1e-9)
 
 
-@pytest.mark.parametrize("session", ["integrator", "output"])
+@pytest.mark.parametrize("session", ["integrator", "capacitance"])
 def test_missing_anchor_fails(tmp_path, session):
     write_case(tmp_path)
     write_values(tmp_path / session / "op.txt", {"other_v": 1.0})
@@ -447,8 +450,9 @@ def test_missing_anchor_fails(tmp_path, session):
 
 # BAD INPUT
 
-@pytest.mark.parametrize("path", ["output/noise_chain.txt", "integrator/noise_ota.txt", "mn1/noise_gate.txt",
-                                  "front_0/noise_front.txt", "front_127/op.txt", "output/ac.txt"])
+@pytest.mark.parametrize("path", ["chain/noise_chain.txt", "integrator/noise_ota.txt", "mn1/noise_gate.txt",
+                                  "mn1/op.txt", "front_0/noise_front.txt", "front_127/op.txt", "capacitance/ac.txt",
+                                  "capacitance/op.txt", "integrator/op.txt"])
 def test_missing_file_fails(tmp_path, path):
     write_case(tmp_path)
     os.remove(tmp_path / path)
@@ -457,7 +461,7 @@ def test_missing_file_fails(tmp_path, path):
 
 def test_garbled_file_fails(tmp_path):
     write_case(tmp_path)
-    shutil.copy(os.path.join(CASES, "noise_garbled_ac.txt"), tmp_path / "output" / "ac.txt")
+    shutil.copy(os.path.join(CASES, "noise_garbled_ac.txt"), tmp_path / "capacitance" / "ac.txt")
     expect_failure(tmp_path)
 
 
@@ -508,7 +512,7 @@ def test_short_grid_fails(tmp_path, low, high):
 
 def test_grids_that_differ_fail(tmp_path):
     write_case(tmp_path)
-    path = tmp_path / "output" / "noise_chain.txt"
+    path = tmp_path / "chain" / "noise_chain.txt"
     table = read_table(path)
     table["frequency"] = table["frequency"] * 1.01
     write_table(path, table)

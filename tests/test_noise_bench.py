@@ -64,7 +64,7 @@ def test_search_session_has_only_the_search(tmp_path):
 def test_missing_parameter_fails(tmp_path):
     supplied = netlist(tmp_path, ["injection"])
     with pytest.raises(noise_bench.BenchError, match="col_v"):
-        noise_bench.prepare(noise_bench.OUTPUT, "/h.spice", supplied, {"col_v": 1.0})
+        noise_bench.prepare(noise_bench.CHAIN, "/h.spice", supplied, {"col_v": 1.0})
 
 
 # SESSIONS

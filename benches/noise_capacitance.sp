@@ -1,9 +1,8 @@
-column readout noise, output chain and the capacitances of the kT/C terms
+column readout noise, capacitances of the kT/C terms and Cint
 .include ../cells/bias.spice
 .include ../cells/ctia.spice
 .include ../cells/cds.spice
 .include ../cells/cds_cap.spice
-.include ../cells/sf_buffer.spice
 .options sparse
 
 * SUPPLIES AND LEVELS
@@ -12,14 +11,6 @@ vref vref 0 1.5
 vdark dark 0 1.0
 vsel high 0 {vdd}
 vspare spare_ib 0 1.0
-
-* OUTPUT CHAIN
-* CDS amplifier and follower with B held at the dark level, 5 pF on the pin
-xbias_o vdd 0 spare_ib ib_cds_o ib_sf_o spare_ib vref bias
-xcds_o vdd 0 vref vref b_o cdsout_o vref 0 high 0 high ib_cds_o cds
-vbo b_o dark dc 0 ac 0
-xsf_o vdd 0 cdsout_o out_o ib_sf_o sf_buffer
-cload_o out_o 0 5p
 
 * CLAMP CAPACITANCE
 * B driven with A held by the CTIA
@@ -45,13 +36,7 @@ vint_ci int_ci vref dc 0
 vout_ci out_ci vref dc 0 ac 1
 
 .control
-save v(b_sa) i(vb_cl) i(va_sa) i(vint_ci)
-
-* OPERATING POINT
-op
-let anchor_b_sample_mv = (v(b_sa) - 1.0)*1e3
-let b_sample_v = v(b_sa)
-print line anchor_b_sample_mv b_sample_v > op.txt
+save i(vb_cl) i(va_sa) i(vint_ci)
 
 * CAPACITANCES
 ac dec 20 1 100meg
@@ -64,10 +49,11 @@ set wr_vecnames
 set numdgt = 7
 wrdata ac.txt c_int c_clamp c_sample
 
-* NOISE
-delete all
-noise v(out_o) vbo dec 20 1 100meg 1
-setplot previous
-wrdata noise_chain.txt all
+* OPERATING POINT
+* ngspice keeps no node voltage of the .ac run's operating point, so B's level comes from the open
+* clamp switch, whose gate is at ground and whose source is B.
+let b_sample_v = -@m.xcds_sa.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+let anchor_b_sample_mv = (b_sample_v - 1.0)*1e3
+print line anchor_b_sample_mv b_sample_v > op.txt
 .endc
 .end
