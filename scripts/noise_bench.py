@@ -166,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, noise.BenchError, column_bench.BenchError) as error:
+    except (BenchError, noise.BenchError, column_bench.BenchError, KeyError, ValueError, OSError) as error:
         print(f"noise_bench: {error}", file=sys.stderr)
         sys.exit(1)
