@@ -53,8 +53,7 @@ rblind_cancel blindr 0 {-rblind} noisy=0
 * FRONT END
 * Pixel 0 selected. The placement current goes straight into int.
 xinj int col vb high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bolo0 bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11 bolo12 bolo13 bolo14 bolo15 0 injection
-vpix bolo0 pix0 0
-xpix pix0 0 pixel_bolometer
+xpix bolo0 0 pixel_bolometer
 xarr spare_bolo bolo1 bolo2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11 bolo12 bolo13 bolo14 bolo15 0 pixel_array
 xskim vdd vdd 0 int vb vref blind trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b skim
 xbias vdd 0 spare_ib spare_ib spare_ib int vref bias
@@ -65,6 +64,9 @@ vspare spare_ib 0 1.0
 * 6e15 Ohm at 1 Hz, so it takes the net DC current and neither loads nor adds noise in the band.
 vhold hold 0 1.5
 lhold int hold 1e15
+
+* NOISE INPUT
+* .noise refers the output at int to this current, so inoise is the current noise at int.
 iac 0 int dc 0 ac 1
 
 * PROBES

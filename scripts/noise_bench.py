@@ -1,10 +1,3 @@
-"""Run the readout noise decks as separate ngspice sessions and print the noise figures.
-
-Every session loads signoff's header and netlist, runs one analysis on its own small circuit, so it solves
-one operating point, and writes its tables into its own folder under the run folder; scripts/noise.py reads
-them all.
-"""
-
 import os
 import re
 import subprocess
