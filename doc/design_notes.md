@@ -78,7 +78,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **The switch correction counted the kit's shortfall, not the switches.** The old script added back the negative channel noise of the fully-on switches as the total's shortfall, about 7.8 times 4kT/Ron, and netted any unlisted device against it (0.048 mV at tt). Each such switch now counts 4kT gds from its operating point through the transimpedance of a test current across it (0.027 mV at tt), and a total the devices do not account for stops the run.
 - **The noise deck was blind to the trim DAC.** It ran at code 64, where the sign-magnitude DAC carries no current, so share_dac_mv was zero by construction while a trimmed die runs up to about 160 nA through the DAC's mirrors into int. The front end now runs at codes 0, 64 and 127, the deck declares the switches each code turns fully on, and readout_mv takes the worst code. At tt the DAC's share is 0.254 mV at code 0 against 0.001 mV at code 64, and the readout rises from 0.507 to 0.567 mV.
 - **The 1 TOhm anchors lost to gmin.** B sat at 0.50 V instead of 1.0 V, b_i at 0.75 V instead of 1.5 V, and the CTIA copy's output at 1.37 V. Each anchor is now a source behind 1e15 H, a short at DC and 6e15 Ohm at 1 Hz, and the CTIA copy closes its loop at DC through one. The CTIA copy's output now carries only the OTA's offset (0.69 mV at tt), and the figures moved by under 0.1%.
-- **One noise run took 15 minutes and 7.3 GB at tt** on a shared machine. The single deck held every sub-circuit, and each of its 18 analyses solved the whole circuit's operating point afresh with gmin stepping. The bench now runs eight ngspice sessions, each with one analysis on a small circuit: the VB search, the front end at each code, MN1 alone, the integrator, the output chain and the capacitances. A noisy probe resistor across each switch gives its transimpedance from the front end's one noise run, in place of an .ac run a switch, and the levels and conductances come from the devices' own operating point, since ngspice keeps no node voltage of an .ac or .noise run. A corner takes 62 to 70 s of sessions (80 s in all) and 1.0 GB at most.
+- **One noise run took 15 minutes and 7.3 GB at tt** on a shared machine. The single deck held every sub-circuit, and each of its 18 analyses solved the whole circuit's operating point afresh with gmin stepping. The bench now runs eight ngspice sessions, each with one analysis on a small circuit: the VB search, the front end at each code, MN1 alone, the integrator, the output chain and the capacitances. A noisy probe resistor across each switch gives its transimpedance from the front end's one noise run, in place of an .ac run a switch, and the levels and conductances come from the devices' own operating point, since ngspice keeps no node voltage of an .ac or .noise run. A corner takes 67 to 73 s of sessions (about 85 s with signoff's own setup) and 1.0 GB at most.
 - **A probe named rprobe_int lost its noise generators.** ngspice writes no _thermal or _1overf column for a resistor whose name ends in "int", so the script took its column for a stray. The probe at int is rprobe_summing.
 
 ## Trim constants
