@@ -18,11 +18,22 @@ build/rtl/column_ctrl.vvp: rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-layout: $(LAYOUTS)
+CORRECTED := $(patsubst layout/%.tcl,build/corrected/%.spice,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS) $(CORRECTED)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+
+# Magic counts metal4 over metal3 across every MIM top plate, which the kit model already holds, so the
+# configurations sign off on build/corrected through their extracted key.
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/layout/%.gds cells/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
+
+build/corrected/%.spice: build/extracted/%.spice scripts/mim_coupling.py
+	$(PYTHON) scripts/mim_coupling.py $< $@
 
 # TESTS
 test:
@@ -33,7 +44,7 @@ signoff: rtl layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # THREE ROWS AT TYPICAL
-plot: rtl
+plot: rtl layout
 	signoff sim signoff/column.toml step --corner tt
 	$(PYTHON) scripts/plot_rows.py build/signoff/column.sim.step/spec/step/tt/step_wave.txt doc/column_rows.png
 
