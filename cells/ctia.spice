@@ -66,10 +66,10 @@ XM8 p1 mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=10 ad=23.2 as=23.2 p
 
 * INTEGRATION CAPACITOR
 * Top plates (c0) go to int, bottom plates to the output, which is driven.
-XC1 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 $ four 0.89 pF units; the drawn array adds 0.18 pF between the plates' straps, for 3.75 pF in all
-XC2 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-XC3 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-XC4 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+XC1 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44 $ four 0.932 pF units in the kit model, 2 fF/um2 over (w + 0.15)^2; the drawn array adds 22 fF of coupling, for 3.75 pF
+XC2 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+XC3 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+XC4 int ctia_out sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
 
 * RESET SWITCH
 XMSW int rst ctia_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.2 kOhm, 12 mV at the 10 uA skim

@@ -279,7 +279,7 @@ ring p $xp $pring_b [expr {$pair_r + 2.5}] $pring_t
 
 # INTEGRATION CAPACITOR
 # Cint's four units in the middle of a 2 x 4 array, dummies (both plates on vss) at the ends.
-set wc 20.98
+set wc 21.44
 set x_int [expr {$pair_r + 6.0}]
 set cx0 [expr {$x_int + 16.0}]
 set cy0 [expr {$nring_b + 11.5}]
