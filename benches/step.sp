@@ -16,14 +16,14 @@ radd bolo2_r 0 {blind_voltage_v/15n} noisy=0
 XARRAY nc0 nc1 nc2 bolo3 bolo4 bolo5 bolo6 bolo7 bolo8 bolo9 bolo10 bolo11 bolo12 bolo13 bolo14 bolo15 0 pixel_array
 
 * CINT COPY
-* the ctia cell's four 20.98 um units and the 0.177 pF that extraction finds between the drawn array's
-* int and ctia_out straps, ramped by 1 V over the run to read the corner's Cint
+* the ctia cell's four units and the coupling between int and ctia_out in the run's extracted CTIA,
+* which scripts/column_bench.py passes in as cint_strap; ramped by 1 V over the run to read the corner's Cint
 vcint cint_top 0 pwl(0 0 200u 1)
-XCI1 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-XCI2 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-XCI3 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-XCI4 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-cstrap cint_top 0 0.177p
+XCI1 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+XCI2 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+XCI3 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+XCI4 cint_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.44 l=21.44
+cstrap cint_top 0 {cint_strap}
 
 .include ../benches/vb_search.inc
 

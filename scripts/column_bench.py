@@ -108,6 +108,67 @@ def run_session(text, folder, name):
     return log
 
 
+def netlist_lines(path, seen=()):
+    """The netlist's lines with its own .include files read in."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    if not path.is_file():
+        raise BenchError(f"no netlist {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
+        if found:
+            lines += netlist_lines(path.parent / found[1], (*seen, path))
+        else:
+            lines.append(line)
+    return lines
+
+
+def mim_size(fields):
+    params = dict(f.lower().split("=", 1) for f in fields if "=" in f)
+    try:
+        return round(float(params["w"]), 3), round(float(params["l"]), 3)
+    except (KeyError, ValueError):
+        raise BenchError(f"a Cint unit without a readable w and l: {' '.join(fields)}")
+
+
+def cint_strap(netlist, deck_text):
+    """Coupling between int and ctia_out in the run's ctia netlist, which the deck's Cint copy adds to its units.
+
+    The copy's units must be the cell's, so a resized Cint can't leave a stale copy behind.
+    """
+    body = None
+    for line in netlist_lines(netlist):
+        fields = line.split()
+        if fields[:2] and fields[0].lower() == ".subckt" and fields[1:2] == ["ctia"]:
+            body = []
+        elif body is not None and fields and fields[0].lower().startswith(".ends"):
+            break
+        elif body is not None and fields:
+            body.append(fields)
+    if body is None:
+        raise BenchError(f"{netlist} holds no ctia subcircuit")
+    strap = 0.0
+    found = False
+    units = []
+    for fields in body:
+        if fields[0][0] in "Cc" and len(fields) == 4 and set(fields[1:3]) == {"int", "ctia_out"}:
+            try:
+                strap += float(fields[3])
+            except ValueError:
+                raise BenchError(f"garbled coupling line in ctia: {' '.join(fields)}")
+            found = True
+        if fields[0][0] in "Xx" and fields[1:4] == ["int", "ctia_out", "sky130_fd_pr__cap_mim_m3_1"]:
+            units.append(mim_size(fields))
+    if not found:
+        raise BenchError(f"no coupling between int and ctia_out in the ctia of {netlist}; the Cint copy needs an extracted CTIA")
+    copy = [mim_size(line.split()) for line in deck_text.splitlines() if re.match(r"(?i)^XCI\d*\s+cint_top\s", line)]
+    if sorted(copy) != sorted(units):
+        raise BenchError(f"the deck's Cint copy has units {sorted(copy)}, the ctia netlist {sorted(units)}")
+    return strap
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.9g}")
@@ -126,6 +187,9 @@ def main(argv):
         raise BenchError("usage: column_bench.py DECK")
     folder, header, netlist = signoff_paths()
     text = link_cosim_images(prepare(argv[1], header, netlist), folder)
+    if "{cint_strap}" in text:
+        strap = cint_strap(netlist, text)
+        text = re.sub(r"(?im)^\.end\s*$", f".param cint_strap={strap:.6g}\n.end", text)
     blocks = control_blocks(text)
     if not blocks or SEARCH_BEGIN not in text:
         raise BenchError(f"{argv[1]} needs its own control block and the shared VB search")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -79,3 +80,53 @@ def test_cosim_image_is_linked_in_lower_case(tmp_path):
 def test_missing_cosim_image_fails(tmp_path):
     with pytest.raises(column_bench.BenchError, match="make rtl"):
         column_bench.link_cosim_images('sim_args=["/no/such/image.vvp"]', tmp_path)
+
+
+# CINT COPY
+CINT_CASE = ROOT / "tests" / "cases" / "cint_netlist.spice"
+
+
+def step_text():
+    return column_bench.prepare(ROOT / "benches" / "step.sp", "/h/header.spice", str(CINT_CASE))
+
+
+def test_cint_strap_sums_int_to_ctia_out_only():
+    strap = column_bench.cint_strap(CINT_CASE, step_text())
+    assert strap == pytest.approx(21.67e-15, rel=1e-6)
+
+
+def test_cint_strap_through_include(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(f"* run netlist\n.include {CINT_CASE}\n")
+    assert column_bench.cint_strap(top, step_text()) == pytest.approx(21.67e-15, rel=1e-6)
+
+
+def test_cint_strap_without_coupling_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(line for line in CINT_CASE.read_text().splitlines(True)
+                               if not line.startswith(("Cw21", "Cw90"))))
+    with pytest.raises(column_bench.BenchError, match="no coupling between int and ctia_out"):
+        column_bench.cint_strap(netlist, step_text())
+
+
+def test_cint_strap_without_ctia_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CINT_CASE.read_text().replace(".subckt ctia ", ".subckt ctia_other "))
+    with pytest.raises(column_bench.BenchError, match="no ctia"):
+        column_bench.cint_strap(netlist, step_text())
+
+
+def test_cint_strap_missing_netlist_fails(tmp_path):
+    with pytest.raises(column_bench.BenchError, match="no netlist"):
+        column_bench.cint_strap(tmp_path / "none.spice", step_text())
+
+
+def test_cint_copy_of_other_units_fails():
+    stale = step_text().replace("w=21.44 l=21.44", "w=20.98 l=20.98")
+    with pytest.raises(column_bench.BenchError, match="Cint copy"):
+        column_bench.cint_strap(CINT_CASE, stale)
+
+
+def test_step_deck_takes_strap_from_runner():
+    text = (ROOT / "benches" / "step.sp").read_text()
+    assert "{cint_strap}" in text and not re.search(r"(?im)^cstrap\s+\S+\s+\S+\s+[\d.]", text)
