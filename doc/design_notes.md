@@ -23,6 +23,18 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **A PMOS margin read with the wrong sign.** ngspice gives a PMOS's vds and vdsat as negative numbers, so the first headroom figure was meaningless for the PMOS devices; the deck takes their magnitudes.
 - **Device probes void on the extracted CTIA.** Extraction renumbers the transistors and splits them into fingers, so the headroom deck's @m probes by schematic name found nothing. scripts/ctia_headroom.py now rebuilds the deck's device lists from each run's netlist, leaving out the reset switches, the triode stack and the layout's dummies, and fails if it cannot find them. An extracted finger may have drain and source swapped, so both margins take magnitudes.
 - **Layout.** The first runs of layout/ctia.tcl had shorts and DRC errors, each mended in the script until Magic and KLayout reported no DRC error and netgen matched the schematic. Magic extracts about 41 fF more on each MIM unit than the schematic's value.
+- **Cint 4% small on silicon (R4-1).** Magic's SKY130 rules put the MIM after metal5 in the plane order, so the top plate shields nothing and every cap_mim_m3_1 also extracts metal4 over metal3 (84.03 aF/um2) between its plates. On silicon the top plate lies between the two at metal4's potential, and that coupling is already part of the kit model's area capacitance. Cint's units had been shrunk to 20.98 um to absorb it, which left 3.59 pF in the kit model. scripts/mim_coupling.py now removes 84.03 aF/um2 times w l of every MIM from the coupling line between its plates, `make layout` writes the corrected netlists to build/corrected, and the configurations sign the CTIA off on that netlist through the `extracted` key. The units went back up to 21.44 um, four 932 fF units in the kit model with 21.7 fF of corrected coupling between int and ctia_out. At tt the step bench reads Cint at 3.751 pF and the step at 230.3 mV (gain error -0.70%), and ctia_loop reads 3.751 pF between int and ctia_out (signoff sim signoff/column.toml step --corner tt --at temp=27 and ctia_loop --corner tt, CTIA on its corrected extraction).
+
+  One 20.98 um unit, drawn alone by the kit's generator (tests/cases/mim_unit.tcl) and extracted with `signoff extract`, as tests/test_mim_coupling.py does it:
+
+  | Figure | Value |
+  |---|---|
+  | top-plate area, w l | 440.16 um2 |
+  | top-to-bottom coupling, Magic | 39.32 fF |
+  | removed, 84.03 aF/um2 times w l | 36.99 fF |
+  | top-to-bottom coupling, corrected | 2.34 fF |
+
+  The 2.34 fF left is edge coupling that Magic adds around the plate. Five sizes from 10 to 30 um in both aspect ratios, extracted the same way, fit exactly 84.03 aF/um2 on w l plus 19.9 aF/um times w and 94.3 aF/um times l. The l term is mostly the top plate's metal4 beside the bottom plate's metal4 strip. The edge term is kept. On Cint it is 9.4 fF (0.25%) of the 21.7 fF, and the straps are the other 12.3 fF.
 
 ## CDS and follower
 
@@ -42,6 +54,15 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **Chain current was 34 uA.** The follower source went from ten units to six at the same density: 26.5 uA for the CDS amplifier and follower at tt, follower gain 0.995, chain noise 0.115 mV, phase margin at least 79 degrees.
 - **A planted layout fault that LVS did not see.** Leaving out the metal4 join between the two Ccds units of one column still matched LVS; we have not traced which path keeps those top plates on B. The layout fault now stops the strap to the hold capacitor short of its top plate, which leaves the hold capacitor off A.
 - **Follower gain 0.985 near the top at 4.5 V and 85 C.** The crossings found sf_gain_top at 0.9864 on ff at 4.5 V and 85 C and 0.9848 on ss with low resistors at 85 C, where the bias runs high and out = 4.2 V leaves the current source 0.3 V. Its units went from 40 to 80 um at L = 8 um: 0.9906 and 0.9902 (signoff sim cds_loop at those two crossings, schematic). The margin stays thin, and sf_gain_top_hot keeps the first crossing as a row.
+- **signoff refuses the corrected cds_cap netlist.** The MIM correction (see CTIA) takes 165.8 fF from the 194.4 fF that Magic puts between A and B, and 41.5 fF from the 44.9 fF between A and vss. That leaves 110.9 fF of the 318.1 fF that Magic extracts for the cell, and signoff takes no `extracted` netlist under half of Magic's capacitance ("not an extraction of this cell"). cds_cap is therefore signed off on Magic's netlist, where Ccds reads 4.19 pF against 4.03 pF corrected (4.00 pF in the kit model) and the hold capacitor 1.045 pF against 1.003 pF. Magic's extra coupling flatters the division slightly:
+
+  | Figure at tt | Magic's cds_cap | Corrected cds_cap |
+  |---|---|---|
+  | cds_hold.gain_ba | 0.99697 | 0.99684 |
+  | cds_hold.hold_error_pct | 0.0491 | 0.0509 |
+  | cds_hold.step_error_pct | 0.329 | 0.342 |
+
+  The first column is `signoff sim signoff/column.toml cds_hold --corner tt --at temp=27 -j 1`. The second is the same run folder rerun by hand with ngspice after the cds_cap subcircuit in its cells.spice was replaced by build/corrected/cds_cap.spice. The CTIA is on its corrected extraction in both.
 
 ## Bias
 
@@ -84,3 +105,4 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 ## Build
 
 - **Configurations side by side timed out.** Running signoff/column.toml and signoff/core.toml at once put 16 simulations on 8 cores, and the core's noise runs passed signoff's 30-minute limit for one run (killed at 1809 s; the first form of that change, a pattern rule on phony targets, had signed nothing off and exited 0). The configurations run one after the other again.
+- **The planted cds_cap fault stopped make layout.** `make layout` now extracts the drawn cells, and the extraction refuses a layout that does not match its schematic, so the fault's build could no longer finish. The fault rebuilds only build/layout/cds_cap.gds. In a copy of the tree with the patch applied, `signoff run signoff/core.toml --only lvs` still fails cds_cap ("port a lacks 1 cap_mim_m3_1 top plate").
