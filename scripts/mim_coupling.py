@@ -1,11 +1,7 @@
-"""Take out of a Magic netlist the metal4-over-metal3 coupling that its SKY130 rules count across MIM top plates.
+"""Magic's netlist less the metal4 over metal3 that its SKY130 rules count between the plates of each MIM.
 
-Magic's plane order puts the MIM after metal5, so the top plate shields nothing and every cap_mim_m3_1 also
-extracts 84.03 aF/um2 of metal4 over metal3 between its plates. On silicon the top plate lies between the
-two, and that coupling is part of the kit model's own area capacitance. For each pair of nets, the script
-removes 84.03 aF/um2 times the top-plate area (w l) of every MIM between them from their coupling line.
-
-    python3 scripts/mim_coupling.py EXTRACTED.spice CORRECTED.spice
+Magic's plane order puts the MIM after metal5, so the top plate shields nothing. On silicon the top plate lies
+between the two at metal4's potential, and that coupling is part of the kit model's own area capacitance.
 """
 
 import re
@@ -64,7 +60,7 @@ def correct(text):
     lines = logical_lines(text)
     removals = defaultdict(float)
     areas = defaultdict(float)
-    couplings = {}
+    couplings = defaultdict(list)
     subckt = None
 
     # READ
@@ -100,10 +96,7 @@ def correct(text):
         if kind == "c":
             if len(fields) != 4:
                 raise NetlistError(f"{where}: unparsed capacitor {line!r}")
-            pair = (subckt, frozenset(fields[1:3]))
-            if pair in couplings:
-                raise NetlistError(f"{where}: a second coupling line between {fields[1]} and {fields[2]}")
-            couplings[pair] = (number, value_of(fields[3], where))
+            couplings[(subckt, frozenset(fields[1:3]))].append((number, value_of(fields[3], where)))
             continue
         if kind in "rmd":
             continue
@@ -114,9 +107,10 @@ def correct(text):
     summary = {}
     for pair, amount in removals.items():
         nets = " and ".join(sorted(pair[1]))
-        if pair not in couplings:
-            raise NetlistError(f"no coupling line between {nets}, from which {amount * 1e15:.3f} fF must be removed")
-        number, before = couplings[pair]
+        if len(couplings[pair]) != 1:
+            raise NetlistError(f"{len(couplings[pair])} coupling lines between {nets}, from which "
+                               f"{amount * 1e15:.3f} fF must be removed, where Magic writes one")
+        (number, before), = couplings[pair]
         if before < amount:
             raise NetlistError(
                 f"line {number}: the coupling between {nets} is {before * 1e15:.3f} fF, "

@@ -122,7 +122,7 @@ def test_coupling_smaller_than_removal_fails():
 
 
 def test_mim_without_coupling_line_fails():
-    with pytest.raises(mim_coupling.NetlistError, match="no coupling line"):
+    with pytest.raises(mim_coupling.NetlistError, match="0 coupling lines"):
         mim_coupling.correct(ARRAY.replace("Cw0 q p 3.0e-14\n", ""))
 
 
@@ -143,3 +143,8 @@ def test_script_exits_non_zero_on_failure(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "mim_coupling.py"), str(tmp_path / "none.spice"),
                            str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert done.returncode != 0 and "no netlist" in done.stderr
+
+
+def test_second_coupling_line_on_a_mim_pair_fails():
+    with pytest.raises(mim_coupling.NetlistError, match="2 coupling lines"):
+        mim_coupling.correct(ARRAY.replace("Cw1 p vss", "Cw9 p q 1e-15\nCw1 p vss"))
