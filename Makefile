@@ -36,7 +36,8 @@ build/corrected/%.spice: build/extracted/%.spice scripts/mim_coupling.py
 	$(PYTHON) scripts/mim_coupling.py $< $@
 
 # TESTS
-test:
+# the drawn capacitors' test reads the extracted netlists
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
