@@ -42,6 +42,12 @@ rtb4 trim4_b_s trim4_b 1k
 rtb5 trim5_b_s trim5_b 1k
 rtb6 trim6_b_s trim6_b 1k
 
+* An idle event-driven instance lets the dc sweep step from code to code; without one every point
+* restarts with gmin stepping.
+adac_idle [dac_idle] [dac_idle_d] dac_idle_bridge
+rdac_idle dac_idle 0 1k
+.model dac_idle_bridge adc_bridge in_low=0.5 in_high=1.0
+
 xdut vdd vskim 0 int vb vref blind trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim0_b trim1_b trim2_b trim3_b trim4_b
 + trim5_b trim6_b skim
 
