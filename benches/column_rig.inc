@@ -23,7 +23,19 @@ vblind blind blindr 0
 XBLIND blindr 0 blind_bolometers
 
 * LOGIC INPUTS
-vclk clk_s 0 pulse(0 {vdig} 0 2n 2n {tclk/2-2n} {tclk})
+* The clock is a digital source wired straight to the logic. Its rising edges come 1.05 ns into each
+* period, where a 2 ns edge through an input bridge switches, so they stay half a clock from the other
+* inputs' edges.
+vclk_rate clk_rate 0 1
+aclk clk_rate clk bench_clock
+.model bench_clock d_osc cntl_array=[0 2] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5
++ init_phase={180-360*1.05n/tclk} rise_delay=1p fall_delay=1p
+* vclk_edge restarts its ramp on every rising clock edge, which puts an analog time point there. Icarus
+* runs an edge only after the analog step that holds it is accepted; a long step across an edge that
+* changes the logic's outputs is cut back to the edge, and if that shorter step fails too, Icarus is
+* left ahead of the analog side ("time reversal").
+vclk_edge clk_edge 0 pwl(0 0 1.05n 0 {tclk+1.05n} 1) r=1.05n
+rclk_edge clk_edge 0 1k
 vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+2n} {vdig})
 vrow_en row_en_s 0 pwl(0 0 {t0} 0 {t0+2n} {vdig})
 vrow0 row0_s 0 pulse(0 {vdig} {t0+trow} 2n 2n {trow-2n} {2*trow})
@@ -35,7 +47,6 @@ vclamp clamp_s 0 pulse(0 {vdig} {t0+18*tclk} 2n 2n {4*tclk-2n} {trow})
 vsample sample_s 0 pulse(0 {vdig} {t0+18*tclk} 2n 2n {236*tclk-2n} {trow})
 vload load_s 0 pwl(0 0 {t0+2*tclk} 0 {t0+2*tclk+2n} {vdig} {t0+6*tclk} {vdig} {t0+6*tclk+2n} 0)
 vtrim6 trim6_s 0 {vdig}
-rclk clk_s clk 1k
 rrst rst_s rst_n 1k
 rrow_en row_en_s row_en 1k
 rrow0 row0_s row0 1k

@@ -72,9 +72,11 @@ CWO out vss 50f
 * LOGIC
 * column_ctrl runs in Icarus through d_cosim. The bridges stand for its input and output cells: they
 * switch at half of vdig and drive through 1 kOhm with 1 ns edges, like a small standard cell.
-AIN [trim_load trim6 trim5 trim4 trim3 trim2 trim1 trim0 ph_sample ph_clamp ph_reset row_en row3 row2 row1 row0 rst_n clk]
-+ [d_trim_load d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ph_sample d_ph_clamp d_ph_reset d_row_en d_row3 d_row2 d_row1 d_row0 d_rst_n d_clk] column_ctrl_in
-ACTRL [d_trim_load d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ph_sample d_ph_clamp d_ph_reset d_row_en d_row3 d_row2 d_row1 d_row0 d_rst_n d_clk]
+* clk is an event-driven node that goes to the logic with no bridge, so the clock's edges leave the
+* analog time step alone and only the logic's outputs cut it.
+AIN [trim_load trim6 trim5 trim4 trim3 trim2 trim1 trim0 ph_sample ph_clamp ph_reset row_en row3 row2 row1 row0 rst_n]
++ [d_trim_load d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ph_sample d_ph_clamp d_ph_reset d_row_en d_row3 d_row2 d_row1 d_row0 d_rst_n] column_ctrl_in
+ACTRL [d_trim_load d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ph_sample d_ph_clamp d_ph_reset d_row_en d_row3 d_row2 d_row1 d_row0 d_rst_n clk]
 + [d_trim_q6 d_trim_q5 d_trim_q4 d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_sample d_clamp d_ctia_rst d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] column_ctrl_logic
 AOUT [d_trim_q6 d_trim_q5 d_trim_q4 d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_sample d_clamp d_ctia_rst d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
 + [x_trim_q6 x_trim_q5 x_trim_q4 x_trim_q3 x_trim_q2 x_trim_q1 x_trim_q0 x_sample x_clamp x_ctia_rst x_sel15 x_sel14 x_sel13 x_sel12 x_sel11 x_sel10 x_sel9 x_sel8 x_sel7 x_sel6 x_sel5 x_sel4 x_sel3 x_sel2 x_sel1 x_sel0] column_ctrl_out
