@@ -8,8 +8,11 @@ avb_search_idle [vb_search_idle] [vb_search_idle_d] vb_search_idle_bridge
 rvb_search_idle vb_search_idle 0 1k
 .model vb_search_idle_bridge adc_bridge in_low=0.5 in_high=1.0
 
+* VB follows process and temperature, and the supply by well under 1 mV. Over the corners and the
+* crossings it lands between 1.227 V (ff, 85 C, where 160 uA sets it) and 2.178 V (ss, -20 C, where
+* 1.0 V across the blind bolometers sets it), which leaves the edge checks at 1.12 and 2.28 V 0.1 V clear.
 .control
-dc vvb 1.0 2.6 0.01
+dc vvb 1.1 2.3 0.01
 let iblind = i(vblind)
 let vblind_v = v(blindr)
 let last = length(iblind) - 1
@@ -34,7 +37,7 @@ if has_voltage
     let vb_solution = vb_at_voltage
   end
 end
-if vb_solution <= 1.02 or vb_solution >= 2.58
+if vb_solution <= 1.12 or vb_solution >= 2.28
   echo "vb search: ended on the edge of its bracket"
   quit 1
 end

@@ -54,7 +54,21 @@ def test_target_below_bracket_fails(tmp_path):
     assert "already past" in log
 
 
-def test_crossing_on_bracket_edge_fails(tmp_path):
-    code, figures, log = run_search(tmp_path, 1.0 / 2.59, 10e3)
+def test_crossing_on_bracket_top_edge_fails(tmp_path):
+    code, figures, log = run_search(tmp_path, 1.0 / 2.285, 10e3)
     assert code == 1 and "vb_v" not in figures
     assert "edge" in log
+
+
+def test_crossing_on_bracket_bottom_edge_fails(tmp_path):
+    code, figures, log = run_search(tmp_path, 1.0 / 1.115, 10e3)
+    assert code == 1 and "vb_v" not in figures
+    assert "edge" in log
+
+
+def test_crossings_inside_the_edges_pass(tmp_path):
+    # the lowest and highest VB that the corners and crossings give, with their limits
+    code, figures, _ = run_search(tmp_path, 1.0 / 2.178, 10e3)
+    assert code == 0 and figures["vb_v"] == pytest.approx(2.178, abs=2e-3)
+    code, figures, _ = run_search(tmp_path, 0.378 / 1.227, 0.378 / 160e-6)
+    assert code == 0 and figures["vb_v"] == pytest.approx(1.227, abs=2e-3)
