@@ -8,6 +8,25 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **d_cosim serves one analysis a session.** After a dc sweep or an op, a later transient reports "mismatched XSPICE/co-simulator input counts: 18/0" and runs with dead logic. The whole-column benches therefore run the VB search and the transient as two ngspice sessions on the same header and netlist (scripts/column_bench.py), and the search reads the blind current and voltage from its sweep instead of running an op.
 - **A wrong co-simulation path ran silently.** With $ROOT left unexpanded in an included file, Icarus found no image, the logic had no ports and the transient still finished, with every output flat. The runner now reads the project's includes in itself and fails on the "mismatched XSPICE" warning.
 
+- **The clock set the time step of the whole-column decks.** The bench clock was an analog pulse through the logic's input bridge, whose four edge breakpoints a period held the step deck to 28.5 time points a 250 ns clock. The rig now drives clk from a d_osc source straight into d_cosim, with rising edges 1.05 ns into each period as before, and only the logic's outputs reach the analog side through their bridges and level shifters.
+- **Time reversal in the Icarus shim with the digital clock.** d_cosim runs Icarus only once a step has been accepted, but when an edge that changes the logic's outputs falls inside a long step, the step is cut back to that edge. If the shorter step then fails, the next accepted point lies before the edge that Icarus has already run, and the shim prints "Error: time reversal". Two of three first runs stopped on it (at the CTIA reset edges, 6.75 and 134.75 us). A ramp source that restarts on every rising edge (vclk_edge in benches/column_rig.inc) now puts an analog time point on each edge, so no step crosses one, and no run since has printed the error.
+
+The whole-column decks before and after, at tt, schematic with the CTIA and cds_cap extracted. Before is commit 5066509 run as `signoff sim signoff/column.toml step --corner tt --at temp=27` and `... power --corner tt`; after is `signoff sim signoff/column.toml step --corner tt` (which also runs the rows at -20 and 85 C) and `... power --corner tt`, each with -j 1 on an 8-core machine shared with other runs.
+
+| Figure | Analog clock | Digital clock |
+|---|---|---|
+| step_mv | 230.896 | 230.894 |
+| gain_error_pct | -0.5075 | -0.5079 |
+| out_dark_v | 2.27328 | 2.27329 |
+| cds_division | 0.996813 | 0.996813 |
+| b_clamp_error_mv | -1.200 | -1.202 |
+| step deck time points | 22,584 | 7,309 |
+| step deck transient | 9.4 min | 3.1 min |
+| step bench, one corner, wall | 10.1 min | 3.5 min |
+| column_mw | 0.449664 | 0.449695 |
+| power deck time points | 15,226 | 5,009 |
+| power bench, wall | 6.6 min | 2.6 min |
+
 ## CTIA
 
 - **Loop probe read 15 to 19 degrees optimistic** when injecting at vref, because the input pair's capacitance feeds vref straight to int. The bench now takes the return ratio from the two-port admittances seen at int and ctia_out, checked against a double injection at the pair's gate within 0.03 degrees.
@@ -66,7 +85,9 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **Readings lost after a transient.** A save list lasts for the whole ngspice session, so DC readings taken after an integration lost the ammeter. One save list at the session's start now names everything the trim bench reads.
 - **A failed operating point left the previous plot current**, and echo printed six digits. The trim bench destroys old plots before each analysis, prints with print, and counts a transient-op fallback as a failure.
 - **B floated at half of vref in the loop bench.** With the clamp open, B's 1 TOhm anchor lost to gmin and B sat at 0.75 V. The anchors are 1 GOhm, whose pole is under 200 Hz.
-- **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges still set the time step of the step and power decks: about 30 points a clock.
+- **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges then set the time step of the step and power decks, about 30 points a clock, until the clock moved into the event domain (see Logic and co-simulation).
+
+- **A dc sweep of the trim code did not step.** We tried to take the nine DC readings from one dc sweep of a code source whose bits drive the trim inputs through behavioural sources at vdig and the same 1 kOhm. The readings matched the ops within 2e-5 nA, but after the VB search every point fell back to a full operating point with dynamic gmin stepping, about 8 s a point against 2.5 s for an op, and 300 Newton iterations a point did not help. A sweep that changed no bit fell back as well from its third point. The trim bench still reads one op a code.
 
 ## Noise bench
 
