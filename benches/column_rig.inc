@@ -31,9 +31,9 @@ aclk clk_rate clk bench_clock
 .model bench_clock d_osc cntl_array=[0 2] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5
 + init_phase={180-360*1.05n/tclk} rise_delay=1p fall_delay=1p
 * vclk_edge restarts its ramp on every rising clock edge, which puts an analog time point there. Icarus
-* runs an edge only after the analog step that holds it is accepted; a long step across an edge that
-* changes the logic's outputs is cut back to the edge, and if that shorter step fails too, Icarus is
-* left ahead of the analog side ("time reversal").
+* runs an edge only once the analog step holding it is accepted. A long step across an edge that changes
+* the logic's outputs is cut back to the edge, and if that shorter step also fails, Icarus is left ahead
+* of the analog side (time reversal).
 vclk_edge clk_edge 0 pwl(0 0 1.05n 0 {tclk+1.05n} 1) r=1.05n
 rclk_edge clk_edge 0 1k
 vrst rst_s 0 pwl(0 0 {2*tclk} 0 {2*tclk+2n} {vdig})

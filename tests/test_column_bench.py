@@ -31,6 +31,13 @@ def test_check_log_lost_cosim_ports_fails():
         column_bench.check_log(log, "bench")
 
 
+def test_check_log_time_reversal_fails():
+    # Icarus ran an edge that the analog side then stepped back from
+    log = "Doing analysis at TEMP = 27\nError: time reversal (6.751049e-06->6.717102054e-06) in Icarus Shim VPI!\n"
+    with pytest.raises(column_bench.BenchError, match="time reversal"):
+        column_bench.check_log(log, "bench")
+
+
 def test_check_log_failed_measure_fails_unless_allowed():
     log = "Doing analysis at TEMP = 27\n meas tran out1 avg v(out) from=1 to=2 failed!\n"
     with pytest.raises(column_bench.BenchError):
