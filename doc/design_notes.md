@@ -27,6 +27,8 @@ The whole-column decks before and after, at tt, schematic with the CTIA and cds_
 | power deck time points | 15,226 | 5,009 |
 | power bench, wall | 6.6 min | 2.6 min |
 
+With the digital clock, `signoff sim signoff/column.toml step step_headroom --corner slow_cold,fast_hot` ran eight decks (both corners at -20, 27 and 85 C) with 7,306 to 7,326 time points each and no time reversal. Their figures match the README's at those conditions, for example -0.719% at ff, 5.5 V, -20 C and -0.528% at ss, 4.5 V, 85 C.
+
 ## CTIA
 
 - **Loop probe read 15 to 19 degrees optimistic** when injecting at vref, because the input pair's capacitance feeds vref straight to int. The bench now takes the return ratio from the two-port admittances seen at int and ctia_out, checked against a double injection at the pair's gate within 0.03 degrees.
