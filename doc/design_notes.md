@@ -27,7 +27,7 @@ The whole-column decks before and after, at tt, schematic with the CTIA and cds_
 | power deck time points | 15,226 | 5,009 |
 | power bench, wall | 6.6 min | 2.6 min |
 
-With the digital clock, `signoff sim signoff/column.toml step step_headroom --corner slow_cold,fast_hot` ran eight decks (both corners at -20, 27 and 85 C) with 7,306 to 7,326 time points each and no time reversal. Their figures match the README's at those conditions, for example -0.719% at ff, 5.5 V, -20 C and -0.528% at ss, 4.5 V, 85 C.
+With the digital clock, `signoff sim signoff/column.toml step step_headroom --corner slow_cold,fast_hot` ran eight decks (both corners at -20, 27 and 85 C) with 7,306 to 7,326 time points each and no time reversal. Their figures agree with the clean-clone CI run of fcae5e1, for example -0.719% against -0.72% at ff, 5.5 V, -20 C and -0.528% against -0.53% at ss, 4.5 V, 85 C.
 
 ## CTIA
 
