@@ -89,7 +89,7 @@ With the digital clock, `signoff sim signoff/column.toml step step_headroom --co
 - **B floated at half of vref in the loop bench.** With the clamp open, B's 1 TOhm anchor lost to gmin and B sat at 0.75 V. The anchors are 1 GOhm, whose pole is under 200 Hz.
 - **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges then set the time step of the step and power decks, about 30 points a clock, until the clock moved into the event domain (see Logic and co-simulation).
 
-- **A dc sweep of the trim code did not step.** We tried to take the nine DC readings from one dc sweep of a code source whose bits drive the trim inputs through behavioural sources at vdig and the same 1 kOhm. The readings matched the ops within 2e-5 nA, but after the VB search every point fell back to a full operating point with dynamic gmin stepping, about 8 s a point against 2.5 s for an op, and 300 Newton iterations a point did not help. A sweep that changed no bit fell back as well from its third point. The trim bench still reads one op a code.
+- **A dc sweep of the trim code did not step.** We tried to take the nine DC readings from one dc sweep of a code source whose bits drive the trim inputs through behavioural sources at vdig and the same 1 kOhm. The readings matched the ops within 2e-5 nA, but codes 60 to 68 after the VB search took 75 s (about 8 s a point against 2.5 s for an op), with gmin stepping restarted at most points, and 300 Newton iterations a point did not help. Even a sweep that changes nothing takes 1.5 to 2 s a point from a fresh operating point of the trim deck, against 0.09 s a point in the VB search, which climbs from the bottom of its bracket. All 128 codes would cost more than the nine ops, so the trim bench still reads one op a code.
 
 ## Noise bench
 
