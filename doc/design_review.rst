@@ -206,6 +206,112 @@ bench and flow.
      - Project rows skim_vsd_match (within 50 mV; -9 to -3 mV at the three corners) and
        replica_diode_margin (at least 0.15 V; 1.30 V or more), schematic.
 
+Review of the drawn core (R4)
+-----------------------------
+
+The drawn CTIA and CDS capacitor were read as layout and extracted, one MIM unit was extracted alone, the
+noise deck was run in parts, CI's runs were timed from their logs, and the CTIA was run at a crossing at
+27 C. Five cases (R4-2, R4-7, R4-8, R4-9, R4-11) are open: the reset take at 27 C, the start-up copy's
+share of the replica, the CTIA's layout repairs and the follower's row at ss, 4.5 V, 85 C come in the
+step after the logic, model and datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R4-1
+     - Magic counts metal4 over metal3 (84.03 aF/um2) across each MIM top plate, which the kit model
+       already holds: 39.3 fF on one 20.98 um unit. Cint's units had been shrunk to absorb it, so the
+       real Cint was about 3.59 pF and the step at tt about 241 mV.
+     - breaks step_typical on silicon
+     - scripts/mim_coupling.py removes 84.03 aF/um2 times each MIM's w l from its plate-to-plate
+       coupling, and `make layout` writes the corrected netlists to build/corrected. Cint is four
+       21.44 um units from the kit model, 3.751 pF with 21.7 fF of strap and edge coupling at tt. The
+       CTIA is signed off on the corrected netlist through the `extracted` key; the step bench's Cint
+       copy takes its strap term from the run's netlist. cds_cap stays on Magic's netlist, because
+       signoff takes no netlist under half of Magic's capacitance (pending, as a tool item).
+     - step_typical and step_corners on the corrected extraction; tests/test_mim_coupling.py (one unit
+       drawn alone: 39.32 fF less 36.99 fF leaves 2.34 fF); tests/test_drawn_capacitors.py (corrected
+       plate coupling under 1% of every drawn MIM); tests/test_column_bench.py (the Cint copy).
+   * - R4-2
+     - ff, 5.5 V, 27 C, high resistors: the CTIA takes 15.6 uA in reset against its 20 uA row.
+     - row missed
+     - Open.
+     - Open.
+   * - R4-3
+     - The noise deck ran at code 64, where the DAC is idle, and res_4ktr_ratio held no row.
+     - noise row blind to a block
+     - benches/noise_front.sp runs at codes 0, 64 and 127 and declares the switches each code turns
+       fully on; scripts/noise.py prints share_dac_mv per code and readout_mv at the worst code (code 0
+       at every corner).
+     - readout_noise at the worst code; project row rs_noise_check (res_4ktr_ratio, 0.9 to 1.1);
+       tests/test_noise.py (worst code in every order, a declared switch without its probe fails).
+   * - R4-4
+     - The 1 TOhm anchors lost to gmin: B at 0.50 V, b_i at 0.75 V, the integrator copy's output at
+       1.37 V.
+     - noise at the wrong bias
+     - Each anchor is a source behind 1e15 H, which holds at DC and is open at the analysis
+       frequencies; the CTIA copy is closed at DC the same way.
+     - Project row noise_anchor_error (at most 5 mV): the CTIA copy's output sits off vref by the
+       OTA's offset, 0.35 to 2.05 mV, every other anchored node within microvolts.
+   * - R4-5
+     - One noise run took 6 to 26 minutes and 6 to 7 GB, 18 cold solves of one operating point.
+     - CI lost a run; CI over its time
+     - scripts/noise_bench.py runs the noise decks as separate single-analysis ngspice sessions (VB
+       search, front end at each code, MN1, integrator, output chain, capacitances) and prints each
+       session's time and peak memory.
+     - tests/test_noise_bench.py; the noise bench's own figures, about 70 s and 1.0 GB a corner
+       against 14 min 49 s and 7.26 GB for the old deck at tt.
+   * - R4-6
+     - CI took 46 to 76 minutes and 17,300 core-seconds; the whole-column decks took 28.5 time points
+       a clock.
+     - CI over its time
+     - R4-6-FIX
+     - R4-6-COVER
+   * - R4-7
+     - The start-up copy takes 78 nA from the replica's column, so the skim is 4.9 nA short at 10 uA.
+     - dark level drifts
+     - Open.
+     - Open.
+   * - R4-8
+     - The CTIA's tail is drawn in unequal fingers, the sinks and mirror ABAB, the cascode-bias
+       amplifier's pairs without dummies.
+     - layout
+     - Open.
+     - Open.
+   * - R4-9
+     - ctia_out's metal5 strap runs over the cascode bias capacitors; tap rings strapped on one side;
+       reset pins inside the cell; no fill blockage.
+     - layout
+     - Open.
+     - Open.
+   * - R4-10
+     - doc/crossings.md labelled rows run with the CTIA extracted "on the schematic"; the README called
+       20.03 uA the least reset take; cell comments gave 12.5 uA branches and "about 1.1 times".
+     - figures mislabelled
+     - scripts/crossings.py drops signoff sim's "on the schematic" from each row and writes the run's
+       own note of its schematic cells in each section; the README and the comments follow the
+       devices (11.875 uA branches, 1.03 times).
+     - tests/test_crossings.py (a row is labelled from its run's note; a run without the note fails).
+   * - R4-11
+     - ss, 4.5 V, 85 C: the follower's gain with the pin at 4.2 V is 0.99015 with no row there.
+     - thin margin, no row
+     - Open.
+     - Open.
+   * - R4-12
+     - Neither the pixel-to-replica resistance range that keeps the dark level in the swing nor the
+       dark level's move with vref was stated.
+     - datasheet inputs
+     - skim_dc prints pixel_low_pct and pixel_high_pct, the resistance differences that take B from
+       its dark level to 2.9 V and 0.4 V, and dark_per_vref_mv.
+     - doc/design_notes.md, Datasheet inputs: -1.17% to +0.47% at every corner and temperature point,
+       and 27 to 37 mV per 0.1 V of vref (signoff sim skim_dc at the three corners, schematic).
+
 Crossings
 ---------
 
