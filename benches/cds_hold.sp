@@ -49,9 +49,12 @@ cl out 0 5p
 
 .control
 save a b out i(vddc) i(vdds)
+* Steps of up to 20 ns, a tenth of the step's ramp. The switch edges are breakpoints and the tight
+* tolerances place the points around them. Against 1 ns steps at tt and slow_cold, no reading of B
+* moved by more than 1 uV, the last digit a measure keeps, and the chain current by 0.3 nA.
 
 * NO STEP
-tran 1n 13u
+tran 1n 13u 0 20n
 meas tran b_pre_flat find v(b) at=7.99u
 meas tran b_held_flat find v(b) at=9u
 set flat = $curplot
@@ -59,7 +62,7 @@ set flat = $curplot
 * 1 V UP
 alterparam step = 1
 reset
-tran 1n 13u
+tran 1n 13u 0 20n
 meas tran a_clamp find v(a) at=1.9u
 meas tran b_clamp find v(b) at=1.9u
 meas tran a_pre find v(a) at=7.99u
@@ -74,7 +77,7 @@ set up = $curplot
 * 1 V DOWN, TO THE BOTTOM OF THE B RANGE
 alterparam step = -1
 reset
-tran 1n 13u
+tran 1n 13u 0 20n
 meas tran b_pre_down find v(b) at=7.99u
 meas tran b_held_down find v(b) at=9u
 set down = $curplot

@@ -63,6 +63,8 @@ Each failure met while designing, with its cause and the fix. Figures are from t
   | cds_hold.step_error_pct | 0.329 | 0.342 |
 
   The first column is `signoff sim signoff/column.toml cds_hold --corner tt --at temp=27 -j 1`. The second is the same run folder rerun by hand with ngspice after the cds_cap subcircuit in its cells.spice was replaced by build/corrected/cds_cap.spice. The CTIA is on its corrected extraction in both.
+- **cds_hold took 190 s at tt for three 13 us transients.** `tran 1n 13u` limits every step to 1 ns, so each run took about 13,100 time points, three quarters of the time in device loads on stretches where nothing moves. The switch edges are breakpoints and the deck's own tolerances (reltol 1e-5, chgtol 1e-17) place the points around them, so the step limit went to 20 ns: about 280 accepted points a run. Against the 1 ns runs no reading of B moved by more than 1 uV, the last digit that a measure keeps, and the chain current by 0.3 nA, at tt and slow_cold (`signoff sim signoff/column.toml cds_hold --corner tt --samples 0 -j 1`, and `--corner slow_cold`; CTIA and cds_cap extracted). hold_error_pct at slow_cold reads 0.0432% against 0.0433%.
+- **cds_reject follows its step limit.** The rejection forms in the 500 ns after the clamp opens, about 100 uV on B, well inside the default LTE tolerance on a 1.5 V node, so only the step limit resolves it. At tt the figure read 0.187% with 100 ns steps, 0.397% with 20 ns and 0.403% with 10 ns; with 250 ns steps and reltol 1e-5 it read 0.393%, but b_clamp_error_mv moved by 10 uV and the run saved only a third. The deck keeps its 20 ns steps.
 
 ## Bias
 
@@ -79,6 +81,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **Trim DAC on vskim, 27 uA outside the power row (R3-1).** The DAC was built at 64 times its output and carried its full current at every code. It is now sign and magnitude on vdd: bits 0 to 5 feed a source mirror at and above code 64 and a sink mirror below it, with one extra unit so that code 64 - x gives x units, and the DAC is idle at mid code. Its reference is a 1/62.5 copy of a replica unit on vdd. The vskim current less the replica and output currents is now 70 fA at tt (skim_dc.vskim_other_na), and the skim draws 0.9 uA from vdd.
 - **The skim returned 76 nA too much at ff, 5.5 V, -20 C (R3-2).** The replica's injection copies had 3.84 V across them where MN1 has 0.5 V. A small amplifier now drives the replica PMOS gates so that the copies' common drain sits at vref, as MN1's drain int does under the CTIA, and the output PMOS, an exact replica unit, then has the replica's Vsd (R3-10): within 9 mV at every corner. The step at ff, 5.5 V, -20 C reads -0.87%.
 - **The replica loop settled at either of two operating points.** With pg left near vskim or pulled to ground by a fast supply ramp, the amplifier's 1 uA tail took hundreds of us to move it back, and one cut stayed at zero current. A start-up current from a small copy of the injection transistor biases the amplifier whatever pg does, and a boost pulls pg down or up while a finger of the trim reference carries less than 4/6 or more than 8/6 of that current; both fade before the replica reaches its current. Start-up is 20 to 54 us over the corners.
+- **The start-up settle times follow the step control.** In both start-up decks the fast ramp's steps sit at their 500 ns limit through the start-up, so the limit sets the trajectory and a larger one moves the figure: 1 us steps read the bias start-up at 19.47 us against 20.13 us at tt. In replica_startup the VB search's idle adc_bridge also sets trtol to 1 for the whole session; with trtol back at 7 the skim current's trajectory moved by about 0.25 us and the settle time read 22.93 us against 22.46 us. Both moves exceed the 0.17 us that the 500 ns limit itself was allowed, so neither deck changed.
 
 ## Trim bench and loop bench
 
@@ -88,6 +91,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 - **A failed operating point left the previous plot current**, and echo printed six digits. The trim bench destroys old plots before each analysis, prints with print, and counts a transient-op fallback as a failure.
 - **B floated at half of vref in the loop bench.** With the clamp open, B's 1 TOhm anchor lost to gmin and B sat at 0.75 V. The anchors are 1 GOhm, whose pole is under 200 Hz.
 - **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges still set the time step of the step and power decks: about 30 points a clock.
+- **The swing deck runs at trtol 1.** The VB search's idle adc_bridge sets trtol to 1 for the whole session, and the swing's transient keeps it. At tt, 85 C, `set xtrtol=7` before the transient cut the first two rows from 1,946 time points to 1,151, but moved row levels by up to 0.31 mV (swing_low_v -0.002778 V against -0.00284 V). At trtol 1, 1 us steps moved no row by more than 0.01 mV but took more points, since a quarter of them were rejected, and trtol 2 moved the rows by up to 0.05 mV for no saving. The deck keeps trtol 1 and its 250 ns limit. Its time goes to the VB search (33 s), the transient's operating point (8 s, gmin stepping) and the switch edges, which take 60 to 90 time points each against about one a clock between them.
 
 ## Noise bench
 
