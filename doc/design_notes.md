@@ -64,7 +64,7 @@ Each failure met while designing, with its cause and the fix. Figures are from t
 
   The first column is `signoff sim signoff/column.toml cds_hold --corner tt --at temp=27 -j 1`. The second is the same run folder rerun by hand with ngspice after the cds_cap subcircuit in its cells.spice was replaced by build/corrected/cds_cap.spice. The CTIA is on its corrected extraction in both.
 - **cds_hold took 190 s at tt for three 13 us transients.** `tran 1n 13u` limits every step to 1 ns, so each run took about 13,100 time points, three quarters of the time in device loads on stretches where nothing moves. The switch edges are breakpoints and the deck's own tolerances (reltol 1e-5, chgtol 1e-17) place the points around them, so the step limit went to 20 ns: about 280 accepted points a run. Against the 1 ns runs no reading of B moved by more than 1 uV, the last digit that a measure keeps, and the chain current by 0.3 nA, at tt and slow_cold (`signoff sim signoff/column.toml cds_hold --corner tt --samples 0 -j 1`, and `--corner slow_cold`; CTIA and cds_cap extracted). hold_error_pct at slow_cold reads 0.0432% against 0.0433%.
-- **cds_reject follows its step limit.** The rejection forms in the 500 ns after the clamp opens, about 100 uV on B, well inside the default LTE tolerance on a 1.5 V node, so only the step limit resolves it. At tt the figure read 0.187% with 100 ns steps, 0.397% with 20 ns and 0.403% with 10 ns; with 250 ns steps and reltol 1e-5 it read 0.393%, but b_clamp_error_mv moved by 10 uV and the run saved only a third. The deck keeps its 20 ns steps.
+- **cds_reject follows its step limit.** The rejection forms in the 500 ns after the clamp opens, about 100 uV on B, well inside the default LTE tolerance on a 1.5 V node, so only the step limit resolves it. At tt the figure read 0.187% with 100 ns steps, 0.397% with 20 ns and 0.403% with 10 ns; with 250 ns steps and reltol 1e-5 it read 0.393%, but b_clamp_error_mv moved by 10 uV and the run saved only a third. A 250 ns limit with a bench source whose corners hold breakpoints every 20 ns from 4.9 to 6.5 us took 18 s against 64 s, and read 0.407% and -1.033 mV against 0.397% and -1.029 mV. No cheaper grid reproduced the figures to their last digit, so the deck keeps its 20 ns steps.
 
 ## Bias
 
