@@ -10,9 +10,9 @@ ctia headroom, Vds - Vdsat of every OTA device in reset and with the output at 0
 
 .include ../benches/ctia_rig.inc
 
-.options sparse
+* KLU solves each operating point in about 60% of Sparse's time; the deck runs no .noise.
+.options klu
 .control
-save all
 
 * DEVICES
 * The triode stack that biases the PMOS cascodes and the two switches are left out. These lists are the
@@ -20,6 +20,14 @@ save all
 * transistor may have drain and source swapped, so both margins take magnitudes.
 set nmos = ( xm3 xm4 xm5 xm6 xmb1 xmb4 xmb6 xmrs xmrc xmal1 xmal2 )
 set pmos = ( xm0 xm1 xm2 xm7 xm8 xm9 xm10 xmb5 xmbc xmat xma1 xma2 )
+
+save v(vdd) v(int) v(ctia_out) i(vmn) i(vsk) i(vpl)
+foreach d $nmos
+  save @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+end
+foreach d $pmos
+  save @m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+end
 
 * RESET
 op
@@ -55,32 +63,60 @@ alter vsamp dc = $vsup
 alter vsampb dc = 0
 
 * HEADROOM WHILE INTEGRATING
-* inull moves the output through the 10 GOhm path, and int stays at the OTA's input.
+* inull moves the output through the 10 GOhm path, about 20 mV a 2.5 pA step, and int stays at the
+* OTA's input. One sweep from below 0.4 V to above vdd - 0.6 V solves its operating point once and
+* steps from point to point; each device's margin is read between the two points around each output
+* level. A level outside the sweep, or an output that does not rise along it, stops the bench.
 let vreach = $vsup - 0.6
-foreach target 1.5 0.4 2.9 $&vreach
-  repeat 3
-    op
-    let null = $nullv + (v(ctia_out) - $target)/10e9
-    set nullv = "$&null"
-    alter inull dc = $nullv
+set vreach = "$&vreach"
+let sweep_start = $nullv + 1.5/10e9
+let sweep_stop = $nullv - ($vreach + 0.4 - 1.5)/10e9
+dc inull $&sweep_start $&sweep_stop -2.5e-12
+let vout = v(ctia_out)
+let points = length(vout)
+let last = points - 1
+let before_last = points - 2
+let rise = vout[1,$&last] - vout[0,$&before_last]
+if vecmin(rise) <= 0
+  echo "headroom: the output does not rise along the sweep"
+  quit 1
+end
+let point = vector(points)
+foreach target 1.5 0.4 2.9 $vreach
+  if vout[0] >= $target or vout[last] <= $target
+    echo "headroom: the sweep does not reach $target V"
+    quit 1
   end
-  op
+  meas dc at_point find point when vout=$target
+  let below = floor(at_point)
+  let above = below + 1
+  let part = at_point - below
   let state_margin = 10
   foreach d $nmos
-    let m = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+    let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+    if length(mg) < points
+      echo "headroom: no saved margin for $d"
+      quit 1
+    end
+    let m = mg[below] + part*(mg[above] - mg[below])
     if m < state_margin
       let state_margin = m
       set state_device = $d
     end
   end
   foreach d $pmos
-    let m = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let mg = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    if length(mg) < points
+      echo "headroom: no saved margin for $d"
+      quit 1
+    end
+    let m = mg[below] + part*(mg[above] - mg[below])
     if m < state_margin
       let state_margin = m
       set state_device = $d
     end
   end
-  let vo = v(ctia_out)
+  let vo = vout[below] + part*(vout[above] - vout[below])
   echo "least margin with the output at $&vo V: $state_device"
   if $target = 1.5
     set margin_mid = "$&state_margin"

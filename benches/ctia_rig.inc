@@ -72,3 +72,10 @@ vvb vb 0 dc 1.5
 vblind blind blindr 0
 xblind blindr 0 blind_bolometers
 .include ../benches/vb_search.inc
+
+* SWEEP STEPPING
+* An idle event-driven instance lets a dc sweep of inull step from point to point; without one every
+* point restarts with gmin stepping.
+actia_idle [ctia_idle] [ctia_idle_d] ctia_idle_bridge
+rctia_idle ctia_idle 0 1k
+.model ctia_idle_bridge adc_bridge in_low=0.5 in_high=1.0
