@@ -10,11 +10,14 @@ ctia loop gain in reset and in integration
 
 .include ../benches/ctia_rig.inc
 
-.options sparse
+* KLU solves each operating point in about 60% of Sparse's time; the deck runs no .noise.
+.options klu
 .control
-save all
+save v(vdd) v(int) v(ctia_out) i(vmn) i(vsk) i(vpl) i(vfi) i(vfo) v(xdut.xn) v(xdut.xr) i(vddc) i(vibc)
 
 * RESET
+* Each analysis solves its operating point afresh and falls back to gmin stepping, so the null is
+* taken from two operating points. The second null moves int by nanovolts.
 op
 let vsup = v(vdd)
 set vsup = $&vsup
@@ -24,7 +27,6 @@ op
 let null = i(vmn) - i(vsk) - i(vpl)
 set nullv = "$&null"
 alter inull dc = $nullv
-op
 let vi = v(int)
 let vo = v(ctia_out)
 echo "dc_out_reset_v = $&vo"
@@ -61,33 +63,19 @@ end
 echo "pm_reset_deg = $&pm"
 echo "ugf_reset_mhz = $&ugf_mhz"
 
-* TAKING CURRENT IN RESET
-* Current pushed into int on top of the null, as the skim current is at a row change. The OTA takes it
-* with an input error of I/gm, and int runs away once the tail current is spent. The current at 0.5 V
-* of movement is the most it takes. A sweep that never gets there prints its end, 40 uA.
-op
-let int0 = v(int)
-set int0 = "$&int0"
-let istop = $nullv + 40e-6
-dc inull $nullv $&istop 0.25e-6
-let move = v(int) - $int0
-let take = 40
-if vecmax(move) > 0.5
-  meas dc itake when move=0.5 rise=1
-  let take = (itake - $nullv)*1e6
-end
-echo "reset_take_ua = $&take"
-alter inull dc = $nullv
+.endc
 
+.include ../benches/reset_take.inc
+
+.control
 * INTEGRATION
 alter vrst dc = 0
 alter vrstb dc = $vsup
 alter vsamp dc = $vsup
 alter vsampb dc = 0
-op
-let null = $nullv + (v(ctia_out) - v(int))/10e9
-set nullv = "$&null"
-alter inull dc = $nullv
+
+* The output follows inull through the 10 GOhm path with int held at the OTA's input. Other paths at
+* int make each step fall short, so the null takes two steps from the reset's null.
 op
 let null = $nullv + (v(ctia_out) - v(int))/10e9
 set nullv = "$&null"
@@ -100,6 +88,8 @@ op
 let vi = v(int)
 let vo = v(ctia_out)
 echo "dc_out_integrate_v = $&vo"
+let null = $nullv + (vo - vi)/10e9
+set idle_null = "$&null"
 alter vfi dc = $&vi
 alter vfo dc = $&vo
 alter rfi = 1m
@@ -175,13 +165,8 @@ alter vrefd acmag = 0
 
 * IDLE CURRENT
 * The CTIA's vdd pin and its reference current from the bias cell, averaged over a transient while
-* integrating with the output near vref.
-repeat 3
-  op
-  let null = $nullv + (v(ctia_out) - v(int))/10e9
-  set nullv = "$&null"
-  alter inull dc = $nullv
-end
+* integrating with the output on int, from the last null step.
+alter inull dc = $idle_null
 tran 20n 3u
 meas tran iddp avg i(vddc) from=1u to=3u
 meas tran ibp avg i(vibc) from=1u to=3u
