@@ -14,8 +14,8 @@ if vecmax(take_move) <= 0.5
   echo "reset take: int never rose 0.5 V over 40 uA"
   quit 1
 end
-meas dc take_at when take_move=0.5 rise=1
-let take_ua = (take_at - $nullv)*1e6
+meas dc itake when take_move=0.5 rise=1
+let take_ua = (itake - $nullv)*1e6
 echo "reset_take_ua = $&take_ua"
 alter inull dc = $nullv
 .endc
