@@ -63,21 +63,24 @@ alter vsamp dc = $vsup
 alter vsampb dc = 0
 
 * HEADROOM WHILE INTEGRATING
-* inull moves the output through the 10 GOhm path, about 20 mV a 2.5 pA step, and int stays at the
-* OTA's input. One sweep from below 0.4 V to above vdd - 0.6 V solves its operating point once and
-* steps from point to point; each device's margin is read between the two points around each output
-* level. A level outside the sweep, or an output that does not rise along it, stops the bench.
+* inull moves the output through the 10 GOhm path with int held at the OTA's input. One sweep from
+* below 0.4 V to above vdd - 0.6 V solves its operating point once and steps from point to point, and
+* each device's margin is read between the two points around each output level. Other paths at int
+* make the output move 14 to 20 mV a 2.5 pA step, not 25 mV, so the sweep's end is set 1 V above vdd
+* at 10 GOhm. A level outside the sweep, or an output that does not rise up to it, stops the bench.
 let vreach = $vsup - 0.6
 set vreach = "$&vreach"
 let sweep_start = $nullv + 1.5/10e9
-let sweep_stop = $nullv - ($vreach + 0.4 - 1.5)/10e9
+let sweep_stop = $nullv - ($vsup + 1 - 1.5)/10e9
 dc inull $&sweep_start $&sweep_stop -2.5e-12
 let vout = v(ctia_out)
 let points = length(vout)
 let last = points - 1
 let before_last = points - 2
+* Only the part of the sweep below vdd - 0.6 V must rise; above it the output may level off.
 let rise = vout[1,$&last] - vout[0,$&before_last]
-if vecmin(rise) <= 0
+let above_reach = vout[0,$&before_last] ge $vreach
+if vecmin(rise + above_reach) <= 0
   echo "headroom: the output does not rise along the sweep"
   quit 1
 end

@@ -35,6 +35,9 @@ Each failure met while designing, with its cause and the fix. Figures are from t
   | top-to-bottom coupling, corrected | 2.34 fF |
 
   The 2.34 fF left is edge coupling that Magic adds around the plate. Five sizes from 10 to 30 um in both aspect ratios, extracted the same way, fit exactly 84.03 aF/um2 on w l plus 19.9 aF/um times w and 94.3 aF/um times l. The l term is mostly the top plate's metal4 beside the bottom plate's metal4 strip. The edge term is kept. On Cint it is 9.4 fF (0.25%) of the 21.7 fF, and the straps are the other 12.3 fF.
+- **The CTIA benches spent most of their time on cold operating points (R4-6).** In ngspice each op, ac, dc and tran solves its operating point afresh, and on the extracted CTIA every one falls back to gmin stepping, 5 to 10 s each. ctia_headroom solved 18 of them, four an output level to null the output there, and ctia_loop about 20. The headroom deck now carries the output through every level in one dc sweep of inull, saves each checked device's vds and vdsat along it and reads each margin between the two points around the level. ctia_loop takes its nulls from two operating points in reset and three while integrating, its idle transient starts from the last null step, and its take sweep reads int0 from its own first point. Both decks run on KLU, which solves an operating point in about 60% of Sparse's time. A dc sweep here still costs about three cold solves (its first point and the next two fall back to gmin stepping) and then about 0.1 s a point, so a sweep pays only where it replaces more than three operating points. The ac grid stays at 40 points a decade, because its 321 points add well under a second to the operating point of each ac run.
+- **The headroom's top level was read short of vdd - 0.6 V.** The deck nulled the output with steps of 10 GOhm, but other paths at int make the output move only 14 to 20 mV for each 2.5 pA, so after three steps the output sat at 4.373 V for 4.4 V at tt, 4.371 V at tt and 85 C and 4.795 V for 4.9 V at fast_hot. The sweep reads each level exactly, and margin_reach_v, which holds no row, now falls to the output devices at 85 C and at fast_hot.
+- **The reset take printed 40 uA, a pass, when int never moved (R4-2).** The take sweep is now benches/reset_take.inc. It stops the bench with exit code 1 when int never rises 0.5 V over 40 uA, and tests/test_reset_take.py holds it to known answers on a resistor load (20 uA on 25 kOhm, 10 uA on 50 kOhm from a null of 3 uA), a held int and an int that falls.
 
 ## CDS and follower
 
