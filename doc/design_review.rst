@@ -239,10 +239,12 @@ step after the logic, model and datasheet.
        drawn alone: 39.32 fF less 36.99 fF leaves 2.34 fF); tests/test_drawn_capacitors.py (corrected
        plate coupling under 1% of every drawn MIM); tests/test_column_bench.py (the Cint copy).
    * - R4-2
-     - ff, 5.5 V, 27 C, high resistors: the CTIA takes 15.6 uA in reset against its 20 uA row.
+     - ff, 5.5 V, 27 C, high resistors: the CTIA takes 15.6 uA in reset against its 20 uA row, and the
+       take sweep printed 40 uA when int never moved.
      - row missed
-     - Open.
-     - Open.
+     - Open for the take itself. The sweep (benches/reset_take.inc) now stops the bench when int never
+       rises 0.5 V.
+     - tests/test_reset_take.py for the sweep; the take is open.
    * - R4-3
      - The noise deck ran at code 64, where the DAC is idle, and res_4ktr_ratio held no row.
      - noise row blind to a block
@@ -271,8 +273,15 @@ step after the logic, model and datasheet.
      - CI took 46 to 76 minutes and 17,300 core-seconds; the whole-column decks took 28.5 time points
        a clock.
      - CI over its time
-     - R4-6-FIX
-     - R4-6-COVER
+     - The bench's clock is a d_osc digital source wired straight to the logic, with an analog time
+       point on each rising edge: 9.2 time points a clock against 28.5, the step at tt 230.896 to
+       230.894 mV. The VB search sweeps 1.1 to 2.3 V. The noise deck runs as single-analysis sessions
+       (R4-5); the CTIA benches solve fewer cold operating points; cds_hold steps at 20 ns; trimdac's
+       sweep steps from code to code. The trim's DC readings from one code sweep were slower than the
+       nine ops and are not used.
+     - Open: the clean-clone CI of c41880a took 35 min 33 s and 16,139 core-seconds (ci_time on
+       signoff/pending, attempt 2 of 3). tests/test_column_rig.py, tests/test_vb_search.py,
+       tests/test_reset_take.py; doc/design_notes.md records each change's figures before and after.
    * - R4-7
      - The start-up copy takes 78 nA from the replica's column, so the skim is 4.9 nA short at 10 uA.
      - dark level drifts

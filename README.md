@@ -22,30 +22,32 @@ This is the readout of one column of an uncooled microbolometer imager, on SKY13
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit fcae5e1 (.ci/run, `signoff run signoff/column.toml`, SIGNOFF OPEN with every failure on signoff/pending), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CTIA and the CDS capacitor are simulated from their drawn layouts, extracted (capacitance only); every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
+Every figure below comes from the clean-clone CI run of commit c41880a (.ci/run, `signoff run signoff/column.toml`, SIGNOFF OPEN with every failure on signoff/pending), at the corners tt (27 C, 5.0 V), slow_cold (ss, -20 C, 4.5 V, res and cap high) and fast_hot (ff, 85 C, 5.5 V, res and cap low). The CTIA is simulated from its drawn layout on an extraction corrected for the metal4 over metal3 that Magic counts across MIM top plates, the CDS capacitor from Magic's own extraction of its layout (both capacitance only), and every other cell from its schematic with estimated wire loads. The trim rows are 30 fixed-seed mismatch samples at tt.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| readout noise (estimate from .noise) | at most 1.0 mV rms | 0.37 to 0.80 mV | fast_hot | schematic, CTIA and cds_cap extracted |
-| readout noise, stretch | at most 0.7 mV rms | 0.80 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
-| 15 nA step at typical | 225.04 to 238.96 mV | 230.90 mV | tt | schematic, CTIA and cds_cap extracted |
-| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.56% to -0.47% | slow_cold | schematic, CTIA and cds_cap extracted |
-| linear swing, 4.5 V and -20 C | at least 2.2 V | 2.98 to 3.07 V | fast_hot process | schematic, CTIA and cds_cap extracted |
-| trimmed dark level, 30 samples | within 30 mV | -17.6 to +21.9 mV | tt | schematic, CTIA and cds_cap extracted |
-| trimmed dark level, stretch | within 20 mV | two samples outside, missed | tt | schematic, CTIA and cds_cap extracted |
+| readout noise (estimate from .noise, worst of trim codes 0, 64, 127) | at most 1.0 mV rms | 0.386 to 0.849 mV | fast_hot, code 0 | schematic, CTIA and cds_cap extracted |
+| readout noise, stretch | at most 0.7 mV rms | 0.849 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
+| 15 nA step at typical | 225.04 to 238.96 mV | 230.32 mV | tt | schematic, CTIA and cds_cap extracted |
+| 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.73% to -0.69% | slow_cold | schematic, CTIA and cds_cap extracted |
+| linear swing, 4.5 V and -20 C | at least 2.2 V | 2.965 to 3.061 V | slow_cold | schematic, CTIA and cds_cap extracted |
+| trimmed dark level, 30 samples | within 30 mV | -17.3 to +21.3 mV | tt | schematic, CTIA and cds_cap extracted |
+| trimmed dark level, stretch | within 20 mV | one sample outside, missed | tt | schematic, CTIA and cds_cap extracted |
 | trim range below and above mid code at 10 uA | at least 150 nA each | 159.5 and 157.1 nA | fast_hot | schematic |
-| CTIA phase margin, integrating and in reset | at least 60 degrees | 77.3 and 65.9 degrees | fast_hot | extracted |
+| CTIA phase margin, integrating and in reset | at least 60 degrees | 77.0 and 65.1 degrees | fast_hot | extracted |
 | CDS amplifier phase margin | at least 60 degrees | 78.9 degrees | fast_hot | schematic, cds_cap extracted |
 | bias start-up, settled to 1% of the live DC state | at most 100 us | 23.3 us | slow_cold | schematic, CTIA loads extracted |
 | column power at typical, vdd and vdig | at most 0.6 mW | 0.450 mW | tt | schematic, CTIA and cds_cap extracted |
 
-The column power counts the trim DAC, which runs from vdd; only the replica branch and the skim output stay on vskim (vskim_other, 7e-8 nA). It is 0.25, 0.45 and 0.85 mW at slow_cold, tt and fast_hot, because the bias reference spreads from -37% to +72%. The untrimmed dark level, from an integration at code 64 in each sample, spans -143 to +107 mV.
+The column power is 0.25, 0.45 and 0.85 mW at slow_cold, tt and fast_hot. The untrimmed dark level, from an integration at code 64 in each sample, spans -142 to +108 mV.
 
-The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.8 dB at worst), its least Vds - Vdsat over every OTA device (0.120 V at fast_hot, 0.121 V at 4.5 V, 0.150 V at -20 C on fast devices, 0.131 V at 85 C on slow ones), its cascode bias loop (94.6 degrees), its supply current (53.8 uA) and the current it takes in reset (21.3 uA at tt and 22.0 uA at 85 C on slow devices with high resistors, against 20); the skim's offset at code 64 (-6.3 to -1.5 nA, and within 6.3 nA at four crossings), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.9 us at slow_cold, 23.8 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.72%), at ss, 4.5 V, 85 C (-0.53%) and at ss, 4.5 V, 27 C (-0.42%); the linear swing at 4.5 V and 85 C (2.73 V); the CDS shown against a 30 mV move of the CTIA's reference at the reset's opening (cds_reject, 0.07 to 2.85%, and 0.33 to 0.59% over 10 samples), the clamp pedestal (-1.16 mV at worst), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier's phase margin (79.5 degrees) and the bias start-up over 30 samples (20.4 us at worst); the follower gain at 4.5 V (0.9941) and with the pin at 4.2 V (0.9935, and 0.9906 on ff at 4.5 V and 85 C) and the CDS chain's current (26.6 uA).
+The project's own rows, all met in that run, include: the CTIA's open-loop gain (85.8 dB at worst), its least Vds - Vdsat over every OTA device (0.120 V at fast_hot and 4.5 V, 0.131 V at 85 C on slow devices), its cascode bias loop (94.7 degrees), its supply current (53.8 uA) and the current it takes in reset (21.3 uA at tt and 22.0 uA at 85 C on slow devices with high resistors, against 20; at ff, 5.5 V, 27 C with high resistors it is 15.6 uA, a case still open); the noise bench's Rs check (res_4ktr_ratio 1.000) and its anchored nodes (2.05 mV at worst); the skim's offset at code 64 (-6.3 to -1.5 nA), its output Vsd against the replica's (-8.8 to -2.7 mV), the replica loop (85.5 degrees at worst) and its start-up (53.9 us at slow_cold, 23.8 us at worst over 30 samples); the step at ff, 5.5 V, -20 C (-0.94%), at ss, 4.5 V, 85 C (-0.70%) and at ss, 4.5 V, 27 C (-0.60%); the linear swing at 4.5 V and 85 C (2.71 V); the CDS against a 30 mV move of the CTIA's reference at the reset's opening (0.07 to 2.74%), the clamp pedestal (-1.16 mV at worst), the CDS division (0.9963 at worst) and the hold error (0.055%); the placement amplifier (79.5 degrees), the bias start-up over 30 samples (20.4 us at worst), the follower gain with the pin at 4.2 V on ff at 4.5 V and 85 C (0.9906) and the CDS chain's current (26.6 uA).
 
-The CTIA's tail has 17 units (21.25 uA) since the crossings found its reset take at 19.3 uA on ff, 5.5 V, 85 C with high resistors; it is 20.03 uA there now (doc/crossings.md), a thin margin. The whole-column decks run on KLU, keep the analog trtol with the logic's XSPICE instances, and step at up to one clock where the logic is absent (doc/design_notes.md); the step at tt moved by 0.001 mV with that change.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 77.0 and 65.1 degrees at worst, readout noise 0.386 to 0.849 mV. Cint is four 21.44 um MIM units sized from the kit model; scripts/mim_coupling.py (run by `make layout`) removes 84.03 aF/um2 times each MIM's area from Magic's plate-to-plate coupling, and the corrected netlist gives 3.751 pF between int and ctia_out at tt. cds_cap is signed off on Magic's own netlist, because signoff takes no corrected netlist under half of Magic's capacitance (pending as a tool item). The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings (`make crossings`, outside CI), from runs before this change of Cint.
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC in KLayout and Magic, matches LVS, and meets its rows extracted: CTIA phase margins 77.3 and 65.9 degrees at worst, readout noise 0.37 to 0.80 mV. Cint is drawn as four 20.98 um MIM units, since the drawn array adds 0.18 pF between its straps; the extracted feedback capacitance is 3.74 pF at tt. The layouts are in doc/ctia_layout.png and doc/cds_cap_layout.png. doc/crossings.md holds each block's shortest bench at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). signoff/pending lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run) and the CI time, which is over its 30-minute budget.
+The noise bench runs as separate single-analysis ngspice sessions (scripts/noise_bench.py): about 70 s and 1.0 GB of peak memory a corner at tt, against 14 min 49 s and 7.26 GB for the single deck it replaced. The whole-column decks take the logic's clock in the event domain, 9.2 time points a clock against 28.5, so a step run takes 3.5 min at tt against 10 min (doc/design_notes.md).
+
+The clean-clone CI run of c41880a took 35 min 33 s of wall time on 8 cores and 16,139 core-seconds of user and sys time, over the aim of 30 minutes and 12,000 core-seconds; ci_time stays on signoff/pending with the attempts. The trim samples, the swing and the whole-column decks now carry most of it. signoff/pending also lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run).
 
 ## Use
 

@@ -117,6 +117,7 @@ With the digital clock, `signoff sim signoff/column.toml step step_headroom --co
 - **Whole-column runs took 12 to 18 minutes** once the CTIA was extracted and the skim held its DAC units, against the plan's 5 minutes on one thread. Three causes, each measured on 20 us of the step deck at tt and two rows of the swing deck: ngspice here takes Sparse 1.3 unless a deck asks for KLU (KLU cut the run by about 20%); the logic's XSPICE instances cut trtol from 7 to 1 for the whole circuit (set xtrtol=7 keeps the analog default, 11% fewer time points, and the step at tt moved from 230.897 to 230.896 mV); and the decks without the logic stepped at 50 ns at most where their switch edges are breakpoints anyway (a 250 ns step halves the time points and moves a row's level by 33 uV). The clock's edges then set the time step of the step and power decks, about 30 points a clock, until the clock moved into the event domain (see Logic and co-simulation).
 
 - **A dc sweep of the trim code did not step.** We tried to take the nine DC readings from one dc sweep of a code source whose bits drive the trim inputs through behavioural sources at vdig and the same 1 kOhm. The readings matched the ops within 2e-5 nA, but codes 60 to 68 after the VB search took 75 s (about 8 s a point against 2.5 s for an op), with gmin stepping restarted at most points, and 300 Newton iterations a point did not help. Even a sweep that changes nothing takes 1.5 to 2 s a point from a fresh operating point of the trim deck, against 0.09 s a point in the VB search, which climbs from the bottom of its bracket. All 128 codes would cost more than the nine ops, so the trim bench still reads one op a code.
+- **The trim session runs at trtol 1.** The VB search's idle event-driven instance sets trtol to 1 for the whole session, integrations included. With `set xtrtol=7` before the integrations the nominal sample at tt read 773.613 mV against 773.543 mV and its session took 90.6 s against about 99 s (`signoff sim signoff/column.toml trim --corner tt --samples 0 -j 1`). A 9% saving does not pay for measuring the trim constants again at another tolerance, so the trim keeps trtol 1.
 - **The swing deck runs at trtol 1.** The VB search's idle adc_bridge sets trtol to 1 for the whole session, and the swing's transient keeps it. At tt, 85 C, `set xtrtol=7` before the transient cut the first two rows from 1,946 time points to 1,151, but moved row levels by up to 0.31 mV (swing_low_v -0.002778 V against -0.00284 V). At trtol 1, 1 us steps moved no row by more than 0.01 mV but took more points, since a quarter of them were rejected, and trtol 2 moved the rows by up to 0.05 mV for no saving. The deck keeps trtol 1 and its 250 ns limit. Its time goes to the VB search (33 s), the transient's operating point (8 s, gmin stepping) and the switch edges, which take 60 to 90 time points each against about one a clock between them.
 
 ## Noise bench
