@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from mim_coupling import NetlistError, value_of
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SEARCH_INCLUDE = "vb_search.inc"
@@ -155,8 +157,8 @@ def cint_strap(netlist, deck_text):
     for fields in body:
         if fields[0][0] in "Cc" and len(fields) == 4 and set(fields[1:3]) == {"int", "ctia_out"}:
             try:
-                strap += float(fields[3])
-            except ValueError:
+                strap += value_of(fields[3], "ctia coupling")
+            except NetlistError:
                 raise BenchError(f"garbled coupling line in ctia: {' '.join(fields)}")
             found = True
         if fields[0][0] in "Xx" and fields[1:4] == ["int", "ctia_out", "sky130_fd_pr__cap_mim_m3_1"]:

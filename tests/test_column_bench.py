@@ -137,3 +137,23 @@ def test_cint_copy_of_other_units_fails():
 def test_step_deck_takes_strap_from_runner():
     text = (ROOT / "benches" / "step.sp").read_text()
     assert "{cint_strap}" in text and not re.search(r"(?im)^cstrap\s+\S+\s+\S+\s+[\d.]", text)
+
+
+def test_cint_strap_reads_a_suffixed_value(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = CINT_CASE.read_text()
+    for line in text.splitlines():
+        if line.startswith(("Cw21", "Cw90")):
+            name, a, b, value = line.split()
+            text = text.replace(line, f"{name} {a} {b} {float(value) * 1e15:.6g}f")
+    netlist.write_text(text)
+    assert column_bench.cint_strap(netlist, step_text()) == pytest.approx(21.67e-15, rel=1e-6)
+
+
+def test_cint_strap_with_a_garbled_value_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = CINT_CASE.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Cw21"))
+    netlist.write_text(text.replace(line, " ".join(line.split()[:3] + ["2x1f"])))
+    with pytest.raises(column_bench.BenchError, match="garbled coupling line"):
+        column_bench.cint_strap(netlist, step_text())
