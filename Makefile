@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl layout test signoff plot trim-constants crossings clean
+.PHONY: all rtl layout test signoff plot trim-constants trim-integrated crossings clean
 
 all: rtl
 
@@ -53,6 +53,17 @@ plot: rtl layout
 # Full search on integrated dark levels, nominal sample at tt; rewrites trim/constants.toml.
 trim-constants: rtl layout
 	signoff sim trim/measure.toml trim_constants --corner tt
+
+# Full search on integrated dark levels against the DC search with the committed constants, at tt on the
+# nominal sample and on mismatch samples 1 and 2; each signoff sim empties its folder, so build/trim-integrated
+# keeps both runs.
+INTEGRATED_RUNS := build/signoff/measure.sim.trim_integrated/spec/trim_integrated
+trim-integrated: rtl layout
+	rm -rf build/trim-integrated && mkdir -p build/trim-integrated
+	status=0; for samples in 0 2; do \
+	    signoff sim trim/measure.toml trim_integrated --corner tt --samples $$samples || status=1; \
+	    cp -r $(INTEGRATED_RUNS)/* build/trim-integrated/; \
+	done; exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from column_bench import BenchError
 from trim_bench import CONSTANTS, MID_CODE, ROOT, Column, environment, figure_lines, is_nominal
-from trim_search import TrimError, search_code, target_current
+from trim_search import TrimError, search_code, search_dark_level, target_current
 
 # Codes below mid code raise the dark level, which has far more room upward than downward, so they are
 # added to the search's own codes to give the fit a lever on both sides.
@@ -58,7 +58,7 @@ def main():
     try:
         # FULL SEARCH ON INTEGRATED DARK LEVELS
         target_mv = column.integrate(MID_CODE)["dark_mv"]
-        code, _ = search_code(lambda code: column.integrate(code)["dark_mv"], target_mv)
+        code, _ = search_dark_level(lambda code: column.integrate(code)["dark_mv"], target_mv)
         if code != MID_CODE:
             raise BenchError(f"the integrated search ended on code {code}, not on code {MID_CODE}")
         for extra in EXTRA_CODES:

@@ -98,6 +98,12 @@ def search_code(read_current, target_na, bits=7):
     return low, readings
 
 
+def search_dark_level(read_dark_mv, target_mv, bits=7):
+    """Full search on integrated dark levels: the code whose dark level (out - vref, mV) lies nearest
+    target_mv, by search_code on read_dark_mv(code). Returns (code, readings) as search_code does."""
+    return search_code(read_dark_mv, target_mv, bits)
+
+
 def target_current(target_mv, gain_mv_per_na, pedestal_mv):
     """Net DC current in nA for a dark level of target_mv = pedestal_mv + gain_mv_per_na * current."""
     for name, value in (("target_mv", target_mv), ("gain_mv_per_na", gain_mv_per_na),

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,7 +12,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from trim_search import (MonotonicityError, ReadingError, SaturationError,  # noqa: E402
-                         TrimError, read_constants, search_code, target_current)
+                         TrimError, read_constants, search_code, search_dark_level, target_current)
 
 LSB_NA = 2.5
 NOMINAL_GAIN_MV_PER_NA = 38.7 / LSB_NA
@@ -220,6 +221,58 @@ def test_bad_target_fails(target_na):
 def test_bad_target_constants_fail(arguments):
     with pytest.raises(TrimError):
         target_current(*arguments)
+
+
+# INTEGRATED DARK LEVELS WITH A CLIPPED OUTPUT
+# Whole rows on transistors at tt read these levels (out - vref, mV) at codes 0, 63, 64, 95 and 127.
+# One LSB moves the output by about 40 mV, so codes far from the trimmed one drive it into a clip,
+# where the level moves by a few mV with the code, out of code order. The other codes here lie on a
+# line of 41.4 mV a code through codes 63 and 64, held at the same clip levels.
+DARK_SLOPE_MV = -41.4
+CLIP_HIGH_MV = 3239.7
+CLIP_LOW_MV = -250.0
+NOMINAL_DARK_MV = {0: 3239.7, 63: 814.7, 64: 773.3, 95: -252.7, 127: -248.9}
+SAMPLE_1_DARK_MV = {95: -253.4, 127: -251.5}
+COMMITTED_TARGET_MV = 773.543
+
+
+def clipped_dark(measured, code_64_mv):
+    """Dark level in mV by code: measured levels where given, else the line, clipped with a few mV of
+    wander that is not monotonic in the code."""
+    def level(code):
+        if code in measured:
+            return measured[code]
+        linear = code_64_mv + DARK_SLOPE_MV * (code - 64)
+        wander = 2.0 * math.sin(1.7 * code)
+        if linear >= CLIP_HIGH_MV:
+            return CLIP_HIGH_MV + wander
+        if linear <= CLIP_LOW_MV:
+            return CLIP_LOW_MV + wander
+        return linear
+    return level
+
+
+@pytest.mark.parametrize("target_mv", [773.3, COMMITTED_TARGET_MV])
+def test_integrated_search_with_clipped_ends_nominal(target_mv):
+    dark = clipped_dark(NOMINAL_DARK_MV, 773.3)
+    assert dark(95) < dark(127)  # clipped levels out of code order, as measured
+    code, readings = search_dark_level(dark, target_mv)
+    assert code == 64
+    assert [number for number, _ in readings[:4]] == [0, 127, 63, 95]
+
+
+def test_integrated_search_with_clipped_ends_sample_1():
+    # sample 1 sits 0.7 LSB below the nominal's line, where its DC search ends on code 65
+    dark = clipped_dark(SAMPLE_1_DARK_MV, 773.3 + 0.7 * 41.4)
+    assert dark(95) < dark(127)
+    assert search_dark_level(dark, COMMITTED_TARGET_MV)[0] == 65
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_integrated_search_ignores_the_order_of_clipped_levels(swap):
+    low, high = sorted((NOMINAL_DARK_MV[95], NOMINAL_DARK_MV[127]))
+    measured = {**NOMINAL_DARK_MV, 95: high if swap else low, 127: low if swap else high}
+    assert search_dark_level(clipped_dark(measured, 773.3), 773.3)[0] == 64
 
 
 # CONSTANTS FILE
