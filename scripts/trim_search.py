@@ -35,21 +35,43 @@ def checked_reading(code, reading):
     return value
 
 
-def saturation(target, code, reading):
+def saturation(target, code, reading, unit="nA"):
     side = "below" if target < reading else "above"
-    return SaturationError(f"target {target:.6g} nA lies {side} the reading at code {code} "
-                           f"({reading:.6g} nA), so the DAC saturates at code {code}", end=code)
+    return SaturationError(f"target {target:.6g} {unit} lies {side} the reading at code {code} "
+                           f"({reading:.6g} {unit}), so the DAC saturates at code {code}", end=code)
 
 
-def search_code(read_current, target_na, bits=7):
-    """Binary search for the code whose DC current lies nearest target_na.
+def linear_range(linear, target, unit):
+    """(low, high) of the readings taken at their value; None takes every reading."""
+    if linear is None:
+        return -math.inf, math.inf
+    try:
+        low, high = linear
+    except (TypeError, ValueError):
+        raise TrimError(f"linear range {linear!r} is not a pair of numbers") from None
+    for end in (low, high):
+        if isinstance(end, bool) or not isinstance(end, numbers.Real) or not math.isfinite(end):
+            raise TrimError(f"linear range {linear!r} is not a pair of finite numbers")
+    if not low < high:
+        raise TrimError(f"linear range {low:.6g} to {high:.6g} {unit} is empty")
+    if not low < target < high:
+        raise TrimError(f"target {target:.6g} {unit} lies outside the linear range {low:.6g} to {high:.6g} {unit}")
+    return float(low), float(high)
 
-    read_current(code) gives the net integration current in nA. The direction of the DAC
-    is taken from the two end codes, which are read first. The search halves the bracket
-    until two neighbouring codes hold the target between their readings and returns the
-    nearer of the two in current; a tie goes to the lower code. An exact hit returns the
-    lowest code that reads the target. Returns (code, readings) with readings the
-    (code, current) pairs in the order taken, at most bits + 2 of them.
+
+def search_code(read_current, target_na, bits=7, linear=None, unit="nA"):
+    """Binary search for the code whose reading lies nearest target_na.
+
+    read_current(code) gives the net integration current in nA, or another reading in unit. The
+    direction of the DAC is taken from the two end codes, which are read first. The search halves
+    the bracket until two neighbouring codes hold the target between their readings and returns the
+    nearer of the two; a tie goes to the lower code. An exact hit returns the lowest code that reads
+    the target. Returns (code, readings) with readings the (code, reading) pairs in the order taken,
+    at most bits + 2 of them.
+
+    With linear = (low, high), a reading outside that range is clipped: it is known only to lie
+    beyond that end, so it counts as saturated in that direction and is not ordered against another
+    reading clipped at the same end. The target must lie inside the range.
     """
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise TrimError(f"bits must be a positive integer, not {bits!r}")
@@ -57,51 +79,82 @@ def search_code(read_current, target_na, bits=7):
             or not math.isfinite(target_na):
         raise TrimError(f"target {target_na!r} is not a finite number")
     target = float(target_na)
+    low_end, high_end = linear_range(linear, target, unit)
     top = 2 ** bits - 1
     readings = []
 
     def read(code):
         value = checked_reading(code, read_current(code))
         readings.append((code, value))
+        if value > high_end:
+            return math.inf
+        if value < low_end:
+            return -math.inf
         return value
 
+    def shown(code):
+        value = dict(readings)[code]
+        clipped = "" if low_end <= value <= high_end else ", clipped"
+        return f"{value:.6g} {unit}{clipped}"
+
     # direction and range from the end codes
-    bottom_na = read(0)
-    top_na = read(top)
-    if bottom_na == top_na:
-        raise TrimError(f"codes 0 and {top} both read {bottom_na:.6g} nA, so the DAC has no direction")
-    sign = 1.0 if top_na > bottom_na else -1.0
-    if sign * (target - bottom_na) < 0:
-        raise saturation(target, 0, bottom_na)
-    if sign * (target - top_na) > 0:
-        raise saturation(target, top, top_na)
-    if bottom_na == target:
+    bottom_level = read(0)
+    top_level = read(top)
+    if bottom_level == top_level:
+        raise TrimError(f"codes 0 and {top} read {shown(0)} and {shown(top)}, so the DAC has no direction")
+    sign = 1.0 if top_level > bottom_level else -1.0
+    if sign * target < sign * bottom_level:
+        raise saturation(target, 0, readings[0][1], unit)
+    if sign * target > sign * top_level:
+        raise saturation(target, top, readings[1][1], unit)
+    if bottom_level == target:
         return 0, readings
 
     # bracket: low code short of the target, high code at or past it
-    low, low_na = 0, bottom_na
-    high, high_na = top, top_na
+    low, low_level = 0, bottom_level
+    high, high_level = top, top_level
     while high - low > 1:
         middle = (low + high) // 2
-        value = read(middle)
-        if sign * (value - low_na) < 0 or sign * (high_na - value) < 0:
-            raise MonotonicityError(f"code {middle} reads {value:.6g} nA, outside the bracket from "
-                                    f"code {low} ({low_na:.6g} nA) to code {high} ({high_na:.6g} nA), "
+        level = read(middle)
+        if sign * level < sign * low_level or sign * level > sign * high_level:
+            raise MonotonicityError(f"code {middle} reads {shown(middle)}, outside the bracket from "
+                                    f"code {low} ({shown(low)}) to code {high} ({shown(high)}), "
                                     "so the readings are not monotonic")
-        if sign * (value - target) < 0:
-            low, low_na = middle, value
+        if sign * level < sign * target:
+            low, low_level = middle, level
         else:
-            high, high_na = middle, value
+            high, high_level = middle, level
 
-    if abs(high_na - target) < abs(target - low_na):
+    # A clipped neighbour lies at least as far from the target as the end of the range it passed.
+    def least_distance(level):
+        if math.isinf(level):
+            return abs((high_end if level > 0 else low_end) - target)
+        return abs(level - target)
+
+    low_distance, high_distance = least_distance(low_level), least_distance(high_level)
+    low_clipped, high_clipped = math.isinf(low_level), math.isinf(high_level)
+    if not low_clipped and not high_clipped:
+        return (high if high_distance < low_distance else low), readings
+    if high_clipped and not low_clipped and low_distance <= high_distance:
+        return low, readings
+    if low_clipped and not high_clipped and high_distance < low_distance:
         return high, readings
-    return low, readings
+    raise TrimError(f"the target lies within one step of the end of the linear range, so the nearer of "
+                    f"code {low} ({shown(low)}) and code {high} ({shown(high)}) is not known")
 
 
-def search_dark_level(read_dark_mv, target_mv, bits=7):
+# OUTPUT'S LINEAR RANGE
+# The output clips near -250 mV and 3.24 V of vref at tt, and a clipped level moves by a few mV with
+# the code and with where in the row it is read, out of code order. Dark levels from 200 to 2400 mV
+# keep B inside its 0.5 to 2.9 V swing, and lie inside the linear swing of every swing run at the
+# crossings, so the integrated search takes a level outside them as clipped.
+OUTPUT_LINEAR_MV = (200.0, 2400.0)
+
+
+def search_dark_level(read_dark_mv, target_mv, bits=7, linear_mv=OUTPUT_LINEAR_MV):
     """Full search on integrated dark levels: the code whose dark level (out - vref, mV) lies nearest
-    target_mv, by search_code on read_dark_mv(code). Returns (code, readings) as search_code does."""
-    return search_code(read_dark_mv, target_mv, bits)
+    target_mv, by search_code on read_dark_mv(code), levels outside linear_mv taken as clipped."""
+    return search_code(read_dark_mv, target_mv, bits, linear=linear_mv, unit="mV")
 
 
 def target_current(target_mv, gain_mv_per_na, pedestal_mv):

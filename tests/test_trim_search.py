@@ -11,7 +11,7 @@ SCRIPT = os.path.join(ROOT, "scripts", "trim_search.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from trim_search import (MonotonicityError, ReadingError, SaturationError,  # noqa: E402
+from trim_search import (OUTPUT_LINEAR_MV, MonotonicityError, ReadingError, SaturationError,  # noqa: E402
                          TrimError, read_constants, search_code, search_dark_level, target_current)
 
 LSB_NA = 2.5
@@ -273,6 +273,91 @@ def test_integrated_search_ignores_the_order_of_clipped_levels(swap):
     low, high = sorted((NOMINAL_DARK_MV[95], NOMINAL_DARK_MV[127]))
     measured = {**NOMINAL_DARK_MV, 95: high if swap else low, 127: low if swap else high}
     assert search_dark_level(clipped_dark(measured, 773.3), 773.3)[0] == 64
+
+
+def test_clipped_levels_read_as_clipped():
+    dark = clipped_dark(NOMINAL_DARK_MV, 773.3)
+    low, high = OUTPUT_LINEAR_MV
+    assert dark(0) > high and dark(95) < low and dark(127) < low
+    assert low < dark(63) < high and low < dark(71) < high
+
+
+@pytest.mark.parametrize("code, level", [(79, 900.0), (71, 2000.0), (67, 400.0)])
+def test_integrated_reading_out_of_order_inside_the_linear_range_fails(code, level):
+    dark = clipped_dark({**NOMINAL_DARK_MV, code: level}, 773.3)
+    with pytest.raises(MonotonicityError, match=f"code {code} reads {level:g} mV, outside the bracket"):
+        search_dark_level(dark, 773.3)
+
+
+def test_integrated_reading_clipped_at_the_wrong_end_fails():
+    # code 63 clipped low while code 95 and 127 are clipped low too and code 0 high: the bracket from
+    # code 0 to 63 then holds a linear code 31, which reads above 0's clip only if it is out of order
+    dark = clipped_dark({**NOMINAL_DARK_MV, 31: -300.0}, 773.3)
+    with pytest.raises(MonotonicityError, match="code 31 reads -300 mV, clipped"):
+        search_dark_level(dark, 2000.0)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "garbled"])
+@pytest.mark.parametrize("bad_code", [0, 127, 95, 64])
+def test_bad_integrated_reading_fails(bad, bad_code):
+    dark = clipped_dark(NOMINAL_DARK_MV, 773.3)
+    reader = lambda code: bad if code == bad_code else dark(code)  # noqa: E731
+    with pytest.raises(ReadingError, match=f"code {bad_code}"):
+        search_dark_level(reader, 773.3)
+
+
+@pytest.mark.parametrize("target_mv", [150.0, 2500.0, -250.0])
+def test_target_outside_the_linear_range_fails(target_mv):
+    with pytest.raises(TrimError, match="outside the linear range"):
+        search_dark_level(clipped_dark(NOMINAL_DARK_MV, 773.3), target_mv)
+
+
+@pytest.mark.parametrize("linear", [(1.0,), (float("nan"), 10.0), (10.0, 1.0), "ab", (True, 10.0)])
+def test_bad_linear_range_fails(linear):
+    with pytest.raises(TrimError, match="linear range"):
+        search_code(linear_dac(0.0), 5.0, linear=linear)
+
+
+@pytest.mark.parametrize("level", [3300.0, -300.0])
+def test_both_ends_clipped_at_one_end_fails(level):
+    reader = lambda code: level + 0.1 * code  # noqa: E731
+    with pytest.raises(TrimError, match="no direction"):
+        search_dark_level(reader, 773.3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_clipped_search_agrees_with_brute_force(rising):
+    low, high = -40.0, 60.0
+    generator = np.random.default_rng(5)
+    for offset_na in generator.normal(10.0, 20.0, 30):
+        dac = linear_dac(offset_na, rising, lsb_na=2.5)
+        wander = lambda code: 0.3 * math.sin(3.1 * code)  # noqa: E731
+        clipped = lambda code: min(max(dac(code), low - 1), high + 1) + wander(code)  # noqa: E731
+        for target_na in generator.uniform(low + 2.5, high - 2.5, 10):
+            if not min(dac(0), dac(TOP)) < target_na < max(dac(0), dac(TOP)):
+                continue
+            code, _ = search_code(clipped, target_na, linear=(low, high))
+            assert code == nearest_code(dac, target_na)
+
+
+def test_clipped_neighbour_beside_the_target():
+    # code 10 reads 2 nA, 2 nA above the range's low end, and code 9 is clipped below it, so code 9
+    # lies at least as far from the target as the end of the range
+    below = lambda code: 2.0 + 2.5 * (code - 10) if code >= 10 else -5.0 - 0.1 * code  # noqa: E731
+    assert search_code(below, 1.5, linear=(0.0, 100.0))[0] == 10
+    assert search_code(below, 1.1, linear=(0.0, 100.0))[0] == 10
+    # at 1.0 nA code 9 may tie, and a tie goes to the lower code
+    for target_na in (0.5, 0.9, 1.0):
+        with pytest.raises(TrimError, match="nearer of code 9 .* and code 10 .* is not known"):
+            search_code(below, target_na, linear=(0.0, 100.0))
+
+    # code 20 reads 98 nA, 2 nA under the high end, and code 21 is clipped above it
+    above = lambda code: 98.0 - 2.5 * (20 - code) if code <= 20 else 105.0 + 0.1 * code  # noqa: E731
+    assert search_code(above, 98.5, linear=(0.0, 100.0))[0] == 20
+    # at 99 nA code 21 ties at best, and a tie goes to the lower code
+    assert search_code(above, 99.0, linear=(0.0, 100.0))[0] == 20
+    with pytest.raises(TrimError, match="nearer of code 20 .* and code 21 .* is not known"):
+        search_code(above, 99.5, linear=(0.0, 100.0))
 
 
 # CONSTANTS FILE
