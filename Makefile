@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl layout test signoff plot trim-constants trim-integrated crossings clean
+.PHONY: all rtl layout test signoff plot trim-constants trim-integrated trim-settle crossings clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ trim-integrated: rtl layout
 	    signoff sim trim/measure.toml trim_integrated --corner tt --samples $$samples || status=1; \
 	    cp -r $(INTEGRATED_RUNS)/* build/trim-integrated/; \
 	done; exit $$status
+
+# Net current into int after trim loads and after power-up, at the three corners; the procedure's waits
+# in scripts/trim_search.py come from this run.
+trim-settle: rtl layout
+	signoff sim trim/measure.toml trim_settle --corner tt,slow_cold,fast_hot
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI.

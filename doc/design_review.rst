@@ -320,6 +320,12 @@ step after the logic, model and datasheet.
        its dark level to 2.9 V and 0.4 V, and dark_per_vref_mv.
      - doc/design_notes.md, Datasheet inputs: -1.17% to +0.47% at every corner and temperature point,
        and 27 to 37 mV per 0.1 V of vref (signoff sim skim_dc at the three corners, schematic).
+   * - R4-13
+     - Integrated search stopped on out-of-order clipped levels (codes 95, 127).
+     - trim procedure
+     - Levels outside 200 to 2400 mV count as clipped; reads wait 4 ms after trim_load, 6 ms after
+       power-up.
+     - tests/test_trim_search.py, make trim-integrated, make trim-settle.
 
 Crossings
 ---------

@@ -97,13 +97,16 @@ def read_waveform(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
-def settle_time(time, current, live, ramp_end):
-    """Seconds after ramp_end from which current stays within WINDOW of live."""
+def settle_time(time, current, live, ramp_end, window=None):
+    """Seconds after ramp_end from which current stays within window of live (default WINDOW of live)."""
     if time[-1] <= ramp_end:
         raise SettleError("the record ends before the ramp does")
+    band = WINDOW * abs(live) if window is None else window
+    if not band > 0:
+        raise SettleError(f"the settling window {band!r} is not positive")
     after = time >= ramp_end
     t = time[after]
-    error = np.abs(current[after] - live) - WINDOW * abs(live)
+    error = np.abs(current[after] - live) - band
     outside = np.nonzero(error > 0)[0]
     if len(outside) == 0:
         return 0.0

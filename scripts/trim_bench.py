@@ -5,10 +5,11 @@ import subprocess
 import sys
 import time
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 from column_bench import BenchError, prepare
-from trim_search import TrimError, read_constants, search_code, target_current
+from trim_search import TrimError, read_constants, target_current, trim_die
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
@@ -237,6 +238,47 @@ class Column:
                 handle.write(f"{code} {dark['dark_mv']:.9g} {dark['ctia_end_v']:.9g} {dark['b_end_v']:.9g}\n")
 
 
+class BenchDie:
+    """The trim deck as the procedure's die. Every reading starts from the operating point solved at the
+    loaded code, the state that a wait of any length reaches, so a wait only adds up the time asked for."""
+
+    def __init__(self, column):
+        self.column = column
+        self.code = None
+        self.waited_s = 0.0
+
+    def load(self, code):
+        self.code = code
+
+    def wait(self, seconds):
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds >= 0:
+            raise BenchError(f"a wait of {seconds!r} s")
+        self.waited_s += seconds
+
+    def loaded(self):
+        if self.code is None:
+            raise BenchError("a reading before any trim load")
+        return self.code
+
+    def read_current(self):
+        return self.column.current_na(self.loaded())
+
+    def read_dark(self):
+        return self.column.integrate(self.loaded())["dark_mv"]
+
+
+@contextmanager
+def recorded_column(folder, header, netlist):
+    """The trim deck's session, closed and its readings recorded however the run ends."""
+    start = time.monotonic()
+    column = Column(folder, header, netlist)
+    try:
+        yield column
+    finally:
+        column.close()
+        column.record(time.monotonic() - start)
+
+
 def environment():
     try:
         return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -249,8 +291,7 @@ def environment():
 
 def trim_figures(column, constants, nominal):
     target_na = target_current(constants["target_mv"], constants["gain_mv_per_na"], constants["pedestal_mv"])
-    code, readings = search_code(column.current_na, target_na, bits=BITS)
-    dark = column.integrate(code)["dark_mv"]
+    code, dark, readings = trim_die(BenchDie(column), constants, bits=BITS)
 
     untrimmed = column.integrate(MID_CODE)["dark_mv"]
     figures = {
@@ -272,13 +313,8 @@ def trim_figures(column, constants, nominal):
 def main():
     folder, header, netlist, seed = environment()
     constants = read_target(CONSTANTS)
-    start = time.monotonic()
-    column = Column(folder, header, netlist)
-    try:
+    with recorded_column(folder, header, netlist) as column:
         figures = trim_figures(column, constants, is_nominal(seed))
-    finally:
-        column.close()
-        column.record(time.monotonic() - start)
     print(figure_lines({**column.bias, **figures}))
 
 

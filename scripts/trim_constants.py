@@ -1,11 +1,10 @@
 import os
 import sys
-import time
 from pathlib import Path
 
 from column_bench import BenchError
-from trim_bench import CONSTANTS, MID_CODE, ROOT, Column, environment, figure_lines, is_nominal
-from trim_search import TrimError, search_code, search_dark_level, target_current
+from trim_bench import CONSTANTS, MID_CODE, ROOT, BenchDie, environment, figure_lines, is_nominal, recorded_column
+from trim_search import TrimError, search_code, search_die_dark_level, target_current
 
 # Codes below mid code raise the dark level, which has far more room upward than downward, so they are
 # added to the search's own codes to give the fit a lever on both sides.
@@ -53,12 +52,10 @@ def main():
     folder, header, netlist, seed = environment()
     if os.environ.get("SIGNOFF_CORNER") != "tt" or not is_nominal(seed):
         raise BenchError("the trim constants are measured at tt on the nominal sample only")
-    start = time.monotonic()
-    column = Column(folder, header, netlist)
-    try:
+    with recorded_column(folder, header, netlist) as column:
         # FULL SEARCH ON INTEGRATED DARK LEVELS
         target_mv = column.integrate(MID_CODE)["dark_mv"]
-        code, _ = search_dark_level(lambda code: column.integrate(code)["dark_mv"], target_mv)
+        code, _ = search_die_dark_level(BenchDie(column), target_mv)
         if code != MID_CODE:
             raise BenchError(f"the integrated search ended on code {code}, not on code {MID_CODE}")
         for extra in EXTRA_CODES:
@@ -77,9 +74,6 @@ def main():
         check, _ = search_code(column.current_na, target_na)
         if check != MID_CODE:
             raise BenchError(f"the DC search with the fitted constants ends on code {check}, not {MID_CODE}")
-    finally:
-        column.close()
-        column.record(time.monotonic() - start)
 
     source = os.path.relpath(folder, ROOT)
     Path(CONSTANTS).parent.mkdir(exist_ok=True)

@@ -1,9 +1,8 @@
 import sys
-import time
 
 from column_bench import BenchError
-from trim_bench import CONSTANTS, Column, environment, figure_lines, read_target
-from trim_search import TrimError, search_code, search_dark_level, target_current
+from trim_bench import CONSTANTS, BenchDie, environment, figure_lines, read_target, recorded_column
+from trim_search import TrimError, after_load, search_code, search_die_dark_level, target_current
 
 # The full search on integrated dark levels may end one code from the DC search, since the chain's
 # gain and pedestal map the DC readings to dark levels only within the fit's residual.
@@ -13,18 +12,15 @@ MOST_CODES_APART = 1
 def main():
     folder, header, netlist, _ = environment()
     constants = read_target(CONSTANTS)
-    start = time.monotonic()
-    column = Column(folder, header, netlist)
-    try:
+    with recorded_column(folder, header, netlist) as column:
+        die = BenchDie(column)
+
         # DC SEARCH
         target_na = target_current(constants["target_mv"], constants["gain_mv_per_na"], constants["pedestal_mv"])
-        dc_code, _ = search_code(column.current_na, target_na)
+        dc_code, _ = search_code(after_load(die, die.read_current), target_na)
 
         # FULL SEARCH ON INTEGRATED DARK LEVELS
-        code, readings = search_dark_level(lambda code: column.integrate(code)["dark_mv"], constants["target_mv"])
-    finally:
-        column.close()
-        column.record(time.monotonic() - start)
+        code, readings = search_die_dark_level(die, constants["target_mv"])
 
     figures = {**column.bias, "dc_code": dc_code, "integrated_code": code, "codes_apart": abs(code - dc_code),
                "integrations": len(readings),

@@ -157,6 +157,45 @@ def search_dark_level(read_dark_mv, target_mv, bits=7, linear_mv=OUTPUT_LINEAR_M
     return search_code(read_dark_mv, target_mv, bits, linear=linear_mv, unit="mV")
 
 
+# WAITS
+# A reading is valid once the net current into int stays within half an LSB of its DC value at the
+# loaded code. make trim-settle measured at most 2.53 ms after a load (code 0 to 127) and 4.49 ms after
+# the supplies rise in 1 us, both at slow_cold, where the trim reference recovers slowest.
+LOAD_WAIT_S = 4e-3
+POWER_UP_WAIT_S = 6e-3
+
+
+def after_load(die, read, wait_s=None):
+    """A reading by code for the search: load the code, wait, then take read()."""
+    wait_s = LOAD_WAIT_S if wait_s is None else wait_s
+
+    def reading(code):
+        die.load(code)
+        die.wait(wait_s)
+        return read()
+    return reading
+
+
+def trim_die(die, constants, bits=7):
+    """Production trim of a die from its power-up: DC search, then one confirming integration.
+
+    die.load(code) loads the trim word (trim_load), die.wait(seconds) waits, die.read_current() takes
+    a DC reading of the net integration current in nA and die.read_dark() the dark level of one row in
+    mV. constants holds target_mv, gain_mv_per_na and pedestal_mv. Returns (code, dark_mv, readings).
+    """
+    die.wait(POWER_UP_WAIT_S)
+    target_na = target_current(constants["target_mv"], constants["gain_mv_per_na"], constants["pedestal_mv"])
+    code, readings = search_code(after_load(die, die.read_current), target_na, bits)
+    die.load(code)
+    die.wait(LOAD_WAIT_S)
+    return code, checked_reading(code, die.read_dark()), readings
+
+
+def search_die_dark_level(die, target_mv, bits=7):
+    """Full search on integrated dark levels of a powered die, waiting after each load."""
+    return search_dark_level(after_load(die, die.read_dark), target_mv, bits)
+
+
 def target_current(target_mv, gain_mv_per_na, pedestal_mv):
     """Net DC current in nA for a dark level of target_mv = pedestal_mv + gain_mv_per_na * current."""
     for name, value in (("target_mv", target_mv), ("gain_mv_per_na", gain_mv_per_na),

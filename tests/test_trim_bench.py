@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from column_bench import BenchError  # noqa: E402
-from trim_bench import (CONSTANTS, Column, answer_figures, answer_value, code_commands, dark_mv,  # noqa: E402
+from trim_bench import (CONSTANTS, BenchDie, Column, answer_figures, answer_value, code_commands, dark_mv,  # noqa: E402
                         figure_lines, predicted_dark_mv, read_target, trim_figures)
 from trim_constants import line_fit  # noqa: E402
 from trim_search import TrimError  # noqa: E402
@@ -172,6 +172,29 @@ def test_mismatch_sample_prints_no_nominal_figures():
 def test_search_error_fails():
     with pytest.raises(TrimError, match="no direction"):
         trim_figures(FakeColumn(flat=True), FakeColumn.constants, nominal=False)
+
+
+def test_bench_die_reads_the_loaded_code():
+    column = FakeColumn()
+    die = BenchDie(column)
+    die.load(70)
+    die.wait(1e-3)
+    assert die.read_current() == pytest.approx(50.0)
+    die.load(60)
+    assert die.read_dark() == pytest.approx(1200.0 - 15.0 * 25.0 + 3.0)
+    assert column.integrated == [60]
+    assert die.waited_s == pytest.approx(1e-3)
+
+
+def test_bench_die_reading_before_a_load_fails():
+    with pytest.raises(BenchError, match="before any trim load"):
+        BenchDie(FakeColumn()).read_current()
+
+
+@pytest.mark.parametrize("seconds", [None, -1e-3, float("nan"), "1e-3"])
+def test_bench_die_bad_wait_fails(seconds):
+    with pytest.raises(BenchError, match="a wait of"):
+        BenchDie(FakeColumn()).wait(seconds)
 
 
 def test_figures_print_rounded():

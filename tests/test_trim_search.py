@@ -11,8 +11,9 @@ SCRIPT = os.path.join(ROOT, "scripts", "trim_search.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from trim_search import (OUTPUT_LINEAR_MV, MonotonicityError, ReadingError, SaturationError,  # noqa: E402
-                         TrimError, read_constants, search_code, search_dark_level, target_current)
+from trim_search import (LOAD_WAIT_S, OUTPUT_LINEAR_MV, POWER_UP_WAIT_S, MonotonicityError,  # noqa: E402
+                         ReadingError, SaturationError, TrimError, after_load, read_constants, search_code,
+                         search_dark_level, search_die_dark_level, target_current, trim_die)
 
 LSB_NA = 2.5
 NOMINAL_GAIN_MV_PER_NA = 38.7 / LSB_NA
@@ -358,6 +359,100 @@ def test_clipped_neighbour_beside_the_target():
     assert search_code(above, 99.0, linear=(0.0, 100.0))[0] == 20
     with pytest.raises(TrimError, match="nearer of code 20 .* and code 21 .* is not known"):
         search_code(above, 99.5, linear=(0.0, 100.0))
+
+
+# WAITS OF THE PROCEDURE
+
+class SettlingDie:
+    """A die whose net current moves from its old level to the new code's level with time constant tau
+    after each load, and whose dark level follows the chain of the constants below."""
+
+    constants = {"gain_mv_per_na": -15.0, "pedestal_mv": 1200.0, "target_mv": 700.0}
+
+    def __init__(self, tau_s, offset_na=5.0):
+        self.tau_s = tau_s
+        self.offset_na = offset_na
+        self.code = None
+        self.start_na = None
+        self.since_load_s = 0.0
+        self.powered_s = 0.0
+        self.log = []
+
+    def level_na(self, code):
+        return self.offset_na + 2.5 * (code - 64)
+
+    def now_na(self):
+        final = self.level_na(self.code)
+        return final + (self.start_na - final) * math.exp(-self.since_load_s / self.tau_s)
+
+    def load(self, code):
+        self.log.append(("load", code))
+        # the register holds mid code after reset
+        self.start_na = self.level_na(64) if self.code is None else self.now_na()
+        self.code = code
+        self.since_load_s = 0.0
+
+    def wait(self, seconds):
+        self.log.append(("wait", seconds))
+        self.since_load_s += seconds
+        self.powered_s += seconds
+
+    def read_current(self):
+        self.log.append(("read", self.since_load_s, self.powered_s))
+        return self.now_na()
+
+    def read_dark(self):
+        self.log.append(("read", self.since_load_s, self.powered_s))
+        return self.constants["pedestal_mv"] + self.constants["gain_mv_per_na"] * self.now_na()
+
+
+def test_trim_die_known_answer():
+    # the target is 500 / 15 = 33.33 nA, code 75.33 of the DAC; code 75 reads 32.5 nA, or 712.5 mV
+    die = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    code, dark_mv, readings = trim_die(die, SettlingDie.constants)
+    assert code == 75
+    assert dark_mv == pytest.approx(712.5, abs=1e-6)
+    assert [number for number, _ in readings[:3]] == [0, 127, 63]
+
+
+def test_trim_die_waits_after_power_up_and_after_every_load():
+    die = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    trim_die(die, SettlingDie.constants)
+    assert die.log[0] == ("wait", POWER_UP_WAIT_S)
+    reads = [entry for entry in die.log if entry[0] == "read"]
+    assert len(reads) == 10  # nine DC readings and the confirming integration
+    assert all(since >= LOAD_WAIT_S for _, since, _ in reads)
+    assert all(powered >= POWER_UP_WAIT_S for _, _, powered in reads)
+    for before, after in zip(die.log, die.log[1:]):
+        if after[0] == "read":
+            assert before[0] == "wait"
+
+
+def test_search_without_the_wait_misses_on_a_slow_die():
+    # a reading taken 1% of the wait after the load is still near the previous code's level
+    die = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    assert search_code(after_load(die, die.read_current), 33.33)[0] == 75
+    hurried = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    try:
+        code = search_code(after_load(hurried, hurried.read_current, wait_s=LOAD_WAIT_S / 100), 33.33)[0]
+    except TrimError:
+        code = None
+    assert code != 75
+
+
+def test_die_search_on_dark_levels_waits_after_every_load():
+    die = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    code, readings = search_die_dark_level(die, 700.0)
+    assert code == 75
+    assert all(entry[1] >= LOAD_WAIT_S for entry in die.log if entry[0] == "read")
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "700"])
+def test_trim_die_bad_confirming_reading_fails(bad):
+    die = SettlingDie(tau_s=LOAD_WAIT_S / 20)
+    die.read_dark = lambda: bad
+    with pytest.raises(ReadingError, match="code 75"):
+        trim_die(die, SettlingDie.constants)
 
 
 # CONSTANTS FILE

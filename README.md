@@ -49,6 +49,20 @@ The noise bench runs as separate single-analysis ngspice sessions (scripts/noise
 
 The clean-clone CI run of c41880a took 35 min 33 s of wall time on 8 cores and 16,139 core-seconds of user and sys time, over the aim of 30 minutes and 12,000 core-seconds; ci_time stays on signoff/pending with the attempts. The trim samples, the swing and the whole-column decks now carry most of it. signoff/pending also lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run).
 
+## Trim procedure
+
+The tester trims each die at the temperature it will run at, once VB is set for that temperature. The procedure is trim_die in scripts/trim_search.py. After power-up it waits 6 ms, then runs a binary search over the 7-bit code on DC readings of the net current into int, with the target current taken from the dark target through the chain's gain and pedestal in trim/constants.toml. Each code is loaded with trim_load and read 4 ms later. The search ends on the nearer of the two codes that bracket the target, and one integration at that code confirms the dark level.
+
+A reading is valid once the net current into int stays within half an LSB of its DC value at the loaded code. The waits cover the times below, from `make trim-settle` (signoff sim trim/measure.toml trim_settle at the three corners, CTIA and cds_cap extracted, the other cells schematic). Loads across mid code by 8 codes settle in 25 to 60 us, but a step of most of the range waits for the trim reference to recover, which is slowest at -20 C.
+
+| corner | LSB | after a load, 8 codes | after a load, worst (code) | after power-up, 1 us ramp |
+|---|---|---|---|---|
+| tt | 2.51 nA | 29.4 us | 204 us (0 to 127) | 0.90 ms |
+| slow_cold | 0.90 nA | 59.7 us | 2.53 ms (0 to 127) | 4.49 ms |
+| fast_hot | 2.49 nA | 40.4 us | 176 us (127 to 63) | 0.26 ms |
+
+The full search on integrated dark levels (search_die_dark_level) runs on transistors in `make trim-constants`, which measures the gain and pedestal, and in `make trim-integrated`, which compares it with the DC search. It reads out against vref, and the output clips near -250 mV and 3.24 V, where the level moves by a few mV with the code. The search therefore takes a dark level outside 200 to 2400 mV as clipped in its direction and compares only levels inside that range. In `make trim-integrated` (tt, CTIA and cds_cap extracted) it ended on the DC search's code on the nominal sample (64) and on mismatch samples 1 and 2 (65).
+
 ## Use
 
 The whole column at typical, with a PNG of its three rows (doc/column_rows.png):
@@ -59,7 +73,7 @@ The tests:
 
     make test
 
-`make layout` builds the drawn cells' GDS into build/layout. `make signoff` runs `signoff run` on every configuration in signoff/, `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, and `make trim-constants` measures the trim procedure's gain and pedestal once on transistors and rewrites trim/constants.toml.
+`make layout` builds the drawn cells' GDS into build/layout. `make signoff` runs `signoff run` on every configuration in signoff/, `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, `make trim-constants` measures the trim procedure's gain and pedestal once on transistors and rewrites trim/constants.toml, `make trim-integrated` runs the full search on integrated dark levels against the DC search, and `make trim-settle` measures the waits after a trim load and after power-up. None of the last four runs in CI.
 
 The project needs these tools: `signoff`, the sign-off tool, which judges the rows of signoff/column.toml against the locked limits; ngspice 45 with d_cosim and Icarus Verilog's libvvp; Icarus Verilog; Magic, netgen and KLayout for the drawn cells; Python 3 with numpy, pytest and matplotlib; the SKY130 kit under $PDK_ROOT. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
