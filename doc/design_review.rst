@@ -326,6 +326,11 @@ step after the logic, model and datasheet.
      - Levels outside 200 to 2400 mV count as clipped; reads wait 4 ms after trim_load, 6 ms after
        power-up.
      - tests/test_trim_search.py, make trim-integrated, make trim-settle.
+   * - R4-14
+     - The README stated neither how VB is set nor the noise estimate's lower band edge.
+     - datasheet inputs
+     - The README states both.
+     - README, first section and results table.
 
 Crossings
 ---------

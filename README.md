@@ -1,6 +1,6 @@
 # Bolometer column readout macro, SKY130
 
-This is the readout of one column of an uncooled microbolometer imager, on SKY130 thick-oxide devices (g5v0d10v5) at 5 V. Sixteen pixel bolometers are read one row at a time through a row-shared NMOS injection transistor. A PMOS skimming source, mirrored 1:16 from a replica of sixteen blind bolometers, returns the dark current, and a 7-bit trim DAC takes out the column's mismatch. A CTIA integrates the rest on Cint = 3.75 pF for Tint = 58 us, so 15 nA gives 232 mV. A single-capacitor CDS removes the CTIA's reset level and offset, and a PMOS source follower drives the output pin into 5 pF. Logic on the 1.8 V supply re-times the tester's row and phase signals, decodes the row with break-before-make, keeps the phase order safe and holds the trim word. A production trim procedure sets the trim code for each die.
+This is the readout of one column of an uncooled microbolometer imager, on SKY130 thick-oxide devices (g5v0d10v5) at 5 V. Sixteen pixel bolometers are read one row at a time through a row-shared NMOS injection transistor. A PMOS skimming source, mirrored 1:16 from a replica of sixteen blind bolometers, returns the dark current, and a 7-bit trim DAC takes out the column's mismatch. A CTIA integrates the rest on Cint = 3.75 pF for Tint = 58 us, so 15 nA gives 232 mV. A single-capacitor CDS removes the CTIA's reset level and offset, and a PMOS source follower drives the output pin into 5 pF. Logic on the 1.8 V supply re-times the tester's row and phase signals, decodes the row with break-before-make, keeps the phase order safe and holds the trim word. A production trim procedure sets the trim code for each die. Every figure assumes vref at 1.5 V and VB set at the die's temperature for 160 uA in the sixteen blind bolometers (10 uA a pixel), but never more than 1.0 V across them. Over the corners this puts VB between 1.23 V (ff, 85 C) and 2.18 V (ss, -20 C). The tester sets VB again, and trims again, at each die temperature.
 
 ```
  bolo[15:0]   blind (16 in parallel)                       vskim
@@ -26,8 +26,8 @@ Every figure below comes from the clean-clone CI run of commit c41880a (.ci/run,
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| readout noise (estimate from .noise, worst of trim codes 0, 64, 127) | at most 1.0 mV rms | 0.386 to 0.849 mV | fast_hot, code 0 | schematic, CTIA and cds_cap extracted |
-| readout noise, stretch | at most 0.7 mV rms | 0.849 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
+| readout noise (estimate from .noise, 1/f integrated from 1 Hz, worst of trim codes 0, 64, 127) | at most 1.0 mV rms | 0.386 to 0.849 mV | fast_hot, code 0 | schematic, CTIA and cds_cap extracted |
+| readout noise, stretch (estimate from .noise, 1/f integrated from 1 Hz, worst of trim codes 0, 64, 127) | at most 0.7 mV rms | 0.849 mV, missed | fast_hot | schematic, CTIA and cds_cap extracted |
 | 15 nA step at typical | 225.04 to 238.96 mV | 230.32 mV | tt | schematic, CTIA and cds_cap extracted |
 | 15 nA step against 15 nA x 58 us / Cint of the corner | within 6% | -0.73% to -0.69% | slow_cold | schematic, CTIA and cds_cap extracted |
 | linear swing, 4.5 V and -20 C | at least 2.2 V | 2.965 to 3.061 V | slow_cold | schematic, CTIA and cds_cap extracted |
