@@ -136,7 +136,7 @@ With the digital clock, `signoff sim signoff/column.toml step step_headroom --co
 ## Trim constants
 
 - **dark_spread missed by 25 to 61 mV after the follower change.** The six-unit follower moved the chain's pedestal, and trim/constants.toml still held the pedestal of the ten-unit one. The constants were measured again with make trim-constants.
-- **The full search on integrated dark levels stopped on the clipped output.** One LSB is about 39 mV at the output, so the end codes and every code more than about 25 codes from the trimmed one clip, and a clipped level moves by a few mV with the code and with where in the row it is read. The search demanded that every reading lie between its bracket's ends, so it stopped with MonotonicityError whenever code 95 read below code 127 in the clip (readings of a row read 5 us after the sample opens, tests/test_trim_search.py). In the trim deck's own read window the order happened to hold (nominal, samples 1 and 2 at tt). The search now takes a dark level outside 200 to 2400 mV as clipped in its direction and orders only levels inside that range.
+- **The full search on integrated dark levels stopped on the clipped output.** One LSB is about 39 mV at the output, so the end codes and every code more than about 25 codes from the trimmed one clip, and a clipped level moves by a few mV with the code and with where in the row it is read. The search demanded that every reading lie between its bracket's ends, so it stopped with MonotonicityError whenever code 95 read below code 127 in the clip (readings of a row read 5 us after the sample opens, tests/test_trim_search.py). The search now takes a dark level outside 200 to 2400 mV as clipped in its direction and orders only levels inside that range.
 - **No wait was given between trim_load and a reading.** After a step of most of the range the trim reference recovers for milliseconds at -20 C, against tens of microseconds for a step of 8 codes, so a reading taken soon after a load is read off the previous code's level. The procedure now waits after power-up and after every load for the worst of the three corners; make trim-settle measures the times, which the README's Trim procedure section lists. A faster reference would shorten the trim, but no row depends on it.
 - **The settle deck rang under trapezoidal integration.** After power-up the current through the hold alternated by 3 nA from step to step at 2 us steps, which read as unsettled to the end of the record. The deck integrates with gear, as the start-up decks do.
 
