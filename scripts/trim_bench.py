@@ -102,10 +102,15 @@ def read_target(path):
     return {**constants, "target_mv": float(target)}
 
 
-def code_commands(code):
+def code_bits(code):
+    """The trim word's bits, bit 0 first."""
     if not 0 <= code < 2 ** BITS:
         raise BenchError(f"trim code {code} is out of range")
-    return [f"alter etrim{bit} gain={(code >> bit) & 1}" for bit in range(BITS)]
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def code_commands(code):
+    return [f"alter etrim{bit} gain={level}" for bit, level in enumerate(code_bits(code))]
 
 
 # NGSPICE SESSION
@@ -162,6 +167,15 @@ class Session:
         self.transcript.close()
 
 
+def search_bias(session):
+    """The figures of the deck's own control block, the VB search, which ends the session on failure."""
+    found = answer_figures(session.ask([]))
+    for name in ("vb_v", "blind_current_ua", "blind_voltage_v"):
+        if name not in found:
+            raise BenchError(f"the VB search printed no {name}")
+    return found
+
+
 class Column:
     """The trim deck of one sample: VB search on load, then DC readings and integrations by trim code."""
 
@@ -174,13 +188,7 @@ class Column:
         self.currents = {}
         self.darks = {}
 
-        # the deck's own control block is the VB search, which ends the session on failure
-        lines = self.session.ask([])
-        found = answer_figures(lines)
-        for name in ("vb_v", "blind_current_ua", "blind_voltage_v"):
-            if name not in found:
-                raise BenchError(f"the VB search printed no {name}")
-        self.bias = found
+        self.bias = search_bias(self.session)
 
         # one save list for both kinds of analysis, since a save lasts for the session
         answer_figures(self.session.ask(["save i(vhold) v(out) v(vref) v(xcore.ctia_out) v(xcore.b)",

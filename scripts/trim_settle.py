@@ -5,7 +5,8 @@ from pathlib import Path
 
 from column_bench import BenchError, prepare
 from settle import SettleError, read_waveform, settle_time
-from trim_bench import BITS, ROOT, Session, answer_figures, answer_value, environment, figure_lines
+from trim_bench import (ROOT, Session, answer_figures, answer_value, code_bits, environment, figure_lines,
+                        search_bias)
 
 DECK = ROOT / "benches" / "trim_settle.sp"
 
@@ -25,12 +26,6 @@ POWER_UP_RECORD = 6e-3
 
 # A reading is valid once the net current stays within half an LSB of its DC value at the new code.
 WINDOW_LSB = 0.5
-
-
-def bits(code):
-    if not 0 <= code < 2 ** BITS:
-        raise BenchError(f"trim code {code} is out of range")
-    return [(code >> bit) & 1 for bit in range(BITS)]
 
 
 def pwl(points):
@@ -54,11 +49,7 @@ class SettleBench:
         self.session = Session(deck, self.folder)
         self.currents = {}
 
-        found = answer_figures(self.session.ask([]))
-        for name in ("vb_v", "blind_current_ua", "blind_voltage_v"):
-            if name not in found:
-                raise BenchError(f"the VB search printed no {name}")
-        self.bias = found
+        self.bias = search_bias(self.session)
         answer_figures(self.session.ask(["set wr_vecnames", "set wr_singlescale", "save i(vhold)",
                                          "option noinit"]))
 
@@ -69,9 +60,9 @@ class SettleBench:
         """The code sources at start for the op and the transient's start, stepping to end at time at."""
         end = start if end is None else end
         commands = []
-        for bit, (before, after) in enumerate(zip(bits(start), bits(end))):
-            steps = [(0, before), (1, before)] if at is None else [(0, before), (at, before), (at + EDGE, after)]
-            commands += [f"alter vcode{bit} dc = {before}", f"alter @vcode{bit}[pwl] = {pwl(steps)}"]
+        for bit, (before, after) in enumerate(zip(code_bits(start), code_bits(end))):
+            steps = flat(before) if at is None else pwl([(0, before), (at, before), (at + EDGE, after)])
+            commands += [f"alter vcode{bit} dc = {before}", f"alter @vcode{bit}[pwl] = {steps}"]
         return commands
 
     def supply_commands(self, ramp=None):

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from column_bench import BenchError  # noqa: E402
 from settle import SettleError, settle_time  # noqa: E402
-from trim_settle import EDGE, SettleBench, bits, pwl, settle_after  # noqa: E402
+from trim_bench import code_bits  # noqa: E402
+from trim_settle import EDGE, SettleBench, pwl, settle_after  # noqa: E402
 
 TAU = 100e-6
 LOAD_AT = 5e-6
@@ -73,14 +74,14 @@ def test_record_without_its_current_fails():
 # CODES AND SOURCES
 
 def test_bits_of_a_code():
-    assert bits(88) == [0, 0, 0, 1, 1, 0, 1]
-    assert bits(0) == [0] * 7 and bits(127) == [1] * 7
+    assert code_bits(88) == [0, 0, 0, 1, 1, 0, 1]
+    assert code_bits(0) == [0] * 7 and code_bits(127) == [1] * 7
 
 
 @pytest.mark.parametrize("code", [-1, 128])
 def test_code_out_of_range_fails(code):
     with pytest.raises(BenchError, match="out of range"):
-        bits(code)
+        code_bits(code)
 
 
 def test_load_steps_each_bit_from_its_old_level_at_the_load():
