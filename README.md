@@ -47,7 +47,7 @@ The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC i
 
 The noise bench runs as separate single-analysis ngspice sessions (scripts/noise_bench.py): about 70 s and 1.0 GB of peak memory a corner at tt, against 14 min 49 s and 7.26 GB for the single deck it replaced. The whole-column decks take the logic's clock in the event domain, 9.2 time points a clock against 28.5, so a step run takes 3.5 min at tt against 10 min (doc/design_notes.md).
 
-The clean-clone CI run of c41880a took 35 min 33 s of wall time on 8 cores and 16,139 core-seconds of user and sys time, over the aim of 30 minutes and 12,000 core-seconds; ci_time stays on signoff/pending with the attempts. The trim samples, the swing and the whole-column decks now carry most of it. signoff/pending also lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run).
+The latest clean-clone CI run, of 1f36426 (`bash .ci/run` with an empty HOME on an idle 8-core machine), took 33 min 21 s of wall time and 14,771 core-seconds of user and sys time, and gave SIGNOFF OPEN for the column (51 of 59, every failure pending) and SIGNOFF PASS for the core. A run of 618d322, whose benches cost the same, took 29 min 18 s and 13,022 core-seconds, so the run-to-run spread on this machine is about 12%. Both are over the aim of 12,000 core-seconds, and the later one over 30 minutes, so ci_time stays on signoff/pending with the attempts. The trim samples, the swing and the whole-column decks now carry most of it. signoff/pending also lists what is not built yet (the Python model, the logic's bench, reset test and flow, their faults and the trim drift run).
 
 ## Trim procedure
 
